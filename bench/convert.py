@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+#==============================================================================
+# convert.py  Decoded mean of the first 256 outputs after ready
+#==============================================================================
+"""Reads convert_out.txt (dout, ready, clk) and convert_params.txt (iin,
+period, pd release, VDDD) from $SIGNOFF_DIR. dout is sampled half a period after
+each rising clk edge, from the edge on which ready rises, for 256 outputs.
+The decoded input is 25 uA x mean - 2.5 uA, and error_pct is its distance
+from iin in % of the 20 uA span.
+
+convert_bit.txt (p2, which is phi2 after the phase gate, and the
+comparator's latched bit, both VDDA levels) gives decide_max_ns: over the
+kept outputs, the longest time from a fall of p2 to a change of the bit,
+taken for every change of the bit, so a late flip of a slow decision counts
+in full. The phase gate delays p1 as much as p2, so p1 rises 1 ns after
+p2 falls, as phi1 does after phi2.
+"""
+import os
+import sys
+
+import numpy as np
+
+SPAN = 20e-6
+DAC_FULL = 25e-6
+DAC_LOW = 2.5e-6
+OUTPUTS = 256
+
+
+def rising_edges(time, wave, threshold):
+    above = wave > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def kept_outputs(time, dout, ready, clk, period, threshold):
+    ready_edges = rising_edges(time, ready, threshold)
+    if len(ready_edges) == 0:
+        raise ValueError("ready never rose")
+    clock_edges = rising_edges(time, clk, threshold)
+    # the edge that raised ready is the last one before ready crossed
+    first = np.searchsorted(clock_edges, ready_edges[0]) - 1
+    if first < 0:
+        raise ValueError("no clk edge before ready")
+    edges = clock_edges[first:first + OUTPUTS]
+    if len(edges) < OUTPUTS:
+        raise ValueError(f"only {len(edges)} outputs after ready")
+    levels = np.interp(edges + period / 2, time, dout)
+    if np.any(np.abs(levels - threshold) < 0.25 * threshold):
+        raise ValueError("dout is between levels at a sampling point")
+    return levels > threshold
+
+
+def falling_edges(time, wave, threshold):
+    return rising_edges(time, -wave, -threshold)
+
+
+def decision_times(time, phi2, bit, start):
+    """Delays from the last fall of p2 to each change of the bit after start."""
+    keep = time >= start
+    time, phi2, bit = time[keep], phi2[keep], bit[keep]
+    high = 0.5 * (phi2.max() + phi2.min())
+    if phi2.max() - phi2.min() < 1.0:
+        raise ValueError("p2 does not switch after ready")
+    falls = falling_edges(time, phi2, high)
+    changes = np.sort(np.concatenate([rising_edges(time, bit, high),
+                                      falling_edges(time, bit, high)]))
+    if len(falls) == 0 or len(changes) == 0:
+        raise ValueError("the bit never changed after ready")
+    last_fall = np.searchsorted(falls, changes) - 1
+    valid = last_fall >= 0
+    return changes[valid] - falls[last_fall[valid]]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        params = np.loadtxt(os.path.join(folder, "convert_params.txt"))
+        data = np.loadtxt(os.path.join(folder, "convert_out.txt"), ndmin=2)
+        if params.shape != (4,) or data.shape[1] < 6 or data.shape[0] < 1000:
+            raise ValueError("convert files are not in the expected form")
+        iin, period, _, vddd = params
+        bits = kept_outputs(data[:, 0], data[:, 1], data[:, 3], data[:, 5], period, vddd / 2)
+        loop = np.loadtxt(os.path.join(folder, "convert_bit.txt"), ndmin=2)
+        if loop.shape[1] < 4 or loop.shape[0] < 1000:
+            raise ValueError("convert_bit.txt is not in the expected form")
+        start = rising_edges(data[:, 0], data[:, 3], vddd / 2)[0]
+        delays = decision_times(loop[:, 0], loop[:, 1], loop[:, 3], start)
+    except (OSError, ValueError) as error:
+        print(f"convert.py: {error}", file=sys.stderr)
+        return 1
+    decoded = DAC_FULL * bits.mean() - DAC_LOW
+    print(f"ones = {int(bits.sum())}")
+    print(f"decoded_ua = {decoded * 1e6:.4f}")
+    print(f"error_pct = {100 * abs(decoded - iin) / SPAN:.4f}")
+    print(f"bit_changes = {len(delays)}")
+    print(f"decide_max_ns = {delays.max() * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

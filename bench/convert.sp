@@ -1,0 +1,66 @@
+* convert: whole modulator from a long power-down with light
+.param iin=6u
+.param tper=48.83n t0=300n
+.param tstop={t0+306*tper}
+.csparam iin={iin}
+.csparam tper={tper}
+.csparam t0={t0}
+.csparam tstop={tstop}
+* named apart from the node vddd, which the control block also sees
+.csparam vlogic={vddd}
+
+* supplies
+* Both ramp up from zero in power-down, because the power-down state leaves
+* nodes between off devices that the operating point cannot settle at the
+* cold corner.
+vdda  vdda 0 pwl(0 0 100n {vdd})
+vddd  vddd 0 pwl(0 0 100n {vddd})
+
+* clocks and pd from the chip's clock generator
+.include bench/clockgen.sp
+xclk  phi1 phi2 clk pd 0 clockgen t0={t0} tper={tper}
+
+* photodiode, lit from the start
+.include bench/photodiode.sp
+xpd   vdda iin photodiode i0={iin}
+
+* modulator and sequencer
+.include circuit/modulator.sp
+xdut  vdda vddd 0 iin phi1 phi2 pd int_reset bit_d modulator
+.include bench/sequencer.sp
+.model sequencer_model d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/sequencer.vvp"] delay=0.1n
+xseq  vddd 0 clk pd bit_d int_reset ready dout sequencer_cosim
+
+.control
+save v(dout) v(ready) v(clk) v(xdut.xbias.dac_src) v(phi1) v(phi2) v(vdda) v(vddd) v(xdut.bit) v(xdut.p2)
++ i(vdda) i(vddd) i(v.xclk.vphi1) i(v.xclk.vphi2) i(v.xclk.vclk)
+echo "$&iin $&tper $&t0 $&vlogic" > convert_params.txt
+tran 1n $&tstop
+
+* wake-up
+let half = vlogic / 2
+meas tran tready when v(ready)=$&half rise=1
+let ready_us = (tready - t0) * 1e6
+echo "ready_us = $&ready_us"
+let tbias = t0 + 1.5e-6
+let tlast = tstop - tper
+meas tran vbias_early find v(xdut.xbias.dac_src) at=$&tbias
+meas tran vbias_final avg v(xdut.xbias.dac_src) from=$&tlast to=$&tstop
+let bias_error_pct = 100 * abs(vbias_early / vbias_final - 1)
+echo "bias_error_pct = $&bias_error_pct"
+
+* power over the 256 kept outputs, supplies and clock pins
+let tstart = t0 + 49 * tper
+let tend = tstart + 256 * tper
+let power = -v(vdda) * i(vdda) - v(vddd) * i(vddd) - v(phi1) * i(v.xclk.vphi1) - v(phi2) * i(v.xclk.vphi2) - v(clk) * i(v.xclk.vclk)
+meas tran power_w avg power from=$&tstart to=$&tend
+let power_mw = power_w * 1e3
+echo "power_mw = $&power_mw"
+
+wrdata convert_out.txt v(dout) v(ready) v(clk)
+* the comparator's latched bit against p2 (phi2 after the phase gate, which
+* delays p1 alike), for the decision time in the loop
+wrdata convert_bit.txt v(xdut.p2) v(xdut.bit)
+.endc
+.end

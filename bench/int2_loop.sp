@@ -1,0 +1,51 @@
+* int2_loop: second integrator's copier loop, 1 uA step while sampling
+.param tper=48.83n tph=23.4n tgap=1n tfirst=10n
+.param iin=0
+.csparam tper={tper}
+.csparam tph={tph}
+.csparam tgap={tgap}
+.csparam tfirst={tfirst}
+
+* supplies and control
+vdda  vdda 0 {vdd}
+vpd   pds  0 0
+rpd   pds  pd_a 50
+vrst  rsts 0 pwl(0 {vdd} {tfirst+2*tper+tph/2} {vdd} {tfirst+2*tper+tph/2+0.2n} 0)
+rrst  rsts rst_in 50
+vbit  bits 0 0
+rbit  bits bit 50
+vbitb bitbs 0 {vdd}
+rbitb bitbs bit_b 50
+
+* phases
+vphi1 p1s  0 pulse(0 {vdd} {tfirst-0.1n} 0.2n 0.2n {tph-0.2n} {tper})
+vphi2 p2s  0 pulse(0 {vdd} {tfirst+tph+tgap-0.1n} 0.2n 0.2n {tph-0.2n} {tper})
+rphi1 p1s  phi1 50
+rphi2 p2s  phi2 50
+
+* photodiode at 0 or 2 uA, so the x0.5 output moves the copier by 1 uA more each phase
+.include bench/photodiode.sp
+xpd   vdda iin photodiode i0={iin}
+
+* integrator2 with its real sources, integrator1 held in reset, comparator as load
+xpg   vdda 0 phi1 phi2 pd_a rst_in p1 p2 rst_a phase_gate
+xbias vdda 0 pd_a ib_in ib_i1 ib_i2 ib_dac ib_cmp bias
+xin   vdda 0 pd_a iin sum1 sum2 ib_in input_stage
+vhold holds 0 {vdd}
+rhold holds hold 50
+xint1 vdda 0 p1 p2 hold pd_a sum1 sum2 dump ib_i1 integrator1
+xint2 vdda 0 p1 p2 rst_a pd_a sum2 out2 dump ib_i2 integrator2
+xcmp  vdda 0 p2 rst_a pd_a out2 cbit cbit_b ib_cmp comparator
+xdac  vdda 0 pd_a bit bit_b sum1 sum2 dump ib_dac dac
+
+.control
+save v(xint2.ga)
+echo "$&tper $&tph $&tgap $&tfirst" > int2_loop_timing.txt
+tran 0.1n 300n
+wrdata int2_loop_base.txt v(xint2.ga)
+alterparam iin=2u
+reset
+tran 0.1n 300n
+wrdata int2_loop_step.txt v(xint2.ga)
+.endc
+.end

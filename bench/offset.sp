@@ -1,0 +1,55 @@
+* offset: reading at zero input, DAC code one in ten
+.param tper=48.83n tph=23.4n tgap=1n tfirst=500n
+.param tbit={tfirst+3*tper-1n+0.2n}
+.csparam tper={tper}
+.csparam tph={tph}
+.csparam tgap={tgap}
+.csparam tfirst={tfirst}
+
+* supplies and control
+* The supply ramps up from zero and the bias starts up before the first
+* phase: with some mismatch draws the operating point at full supply fails
+* (timestep too small at the photodiode junction), and a ramp from zero has
+* a trivial one. The first phase comes 0.3 us after the release of pd, by
+* which time the bias has settled.
+vdda  vdda 0 pwl(0 0 100n {vdd})
+* pd follows the supply up and falls at 200 ns, which arms the reference's
+* start-up as a wake-up does.
+vpd   pds  0 pwl(0 0 100n {vdd} 200n {vdd} 200.2n 0)
+rpd   pds  pd_a 50
+vrst  rsts 0 pwl(0 {vdd} {tfirst+2*tper+tph/2} {vdd} {tfirst+2*tper+tph/2+0.2n} 0)
+rrst  rsts rst_in 50
+
+* phases
+vphi1 p1s  0 pulse(0 {vdd} {tfirst-0.1n} 0.2n 0.2n {tph-0.2n} {tper})
+vphi2 p2s  0 pulse(0 {vdd} {tfirst+tph+tgap-0.1n} 0.2n 0.2n {tph-0.2n} {tper})
+rphi1 p1s  phi1 50
+rphi2 p2s  phi2 50
+
+* DAC code 1 in 10, changing just after phi2 falls as the comparator's latch does
+vbit  bits  0 pulse(0 {vdd} {tbit} 0.2n 0.2n {tper-0.2n} {10*tper})
+vbitb bitbs 0 pulse({vdd} 0 {tbit} 0.2n 0.2n {tper-0.2n} {10*tper})
+rbit  bits  bit   50
+rbitb bitbs bit_b 50
+
+* dark photodiode
+.include bench/photodiode.sp
+xpd   vdda iin photodiode i0=0
+
+* input stage, DAC, integrator1, integrator2 as load
+xpg   vdda 0 phi1 phi2 pd_a rst_in p1 p2 rst_a phase_gate
+xbias vdda 0 pd_a ib_in ib_i1 ib_i2 ib_dac ib_cmp bias
+xin   vdda 0 pd_a iin sum1 sum2 ib_in input_stage
+xint1 vdda 0 p1 p2 rst_a pd_a sum1 out1 dump ib_i1 integrator1
+vout1 out1 sum2 0
+xint2 vdda 0 p1 p2 rst_a pd_a sum2 out2 dump ib_i2 integrator2
+xcmp  vdda 0 p2 rst_a pd_a out2 cbit cbit_b ib_cmp comparator
+xdac  vdda 0 pd_a bit bit_b sum1 sum2 dump ib_dac dac
+
+.control
+save i(vout1) v(bit)
+echo "$&tper $&tph $&tgap $&tfirst" > offset_timing.txt
+tran 0.5n 1730n
+wrdata offset_run.txt i(vout1) v(bit)
+.endc
+.end

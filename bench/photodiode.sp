@@ -1,0 +1,22 @@
+*==============================================================================
+* photodiode.sp  Monitor photodiode with junction and pad load
+*==============================================================================
+* The photocurrent steps from i0 through i1..i4 at t1..t4, each edge tedge
+* long. Unused steps keep their default times, which lie beyond any run.
+.subckt photodiode cathode anode i0=0 i1=0 i2=0 i3=0 i4=0
++ t1=1 t2=2 t3=3 t4=4 tedge=200p
+
+* photocurrent
+iph    cathode junction pwl(0 {i0} {t1} {i0} {t1+tedge} {i1} {t2} {i1} {t2+tedge} {i2}
++                           {t3} {i2} {t3+tedge} {i3} {t4} {i3} {t4+tedge} {i4})
+
+* junction, dark current, series resistance, pad
+* The dark current is a source of its own because a diode's saturation current
+* would grow a thousandfold by 85 C.
+dj     junction cathode photojunction
+idark  cathode  junction 1n
+rs     junction anode 20
+cpad   anode    0     1p
+
+.model photojunction d is=1e-18 cjo=8p m=0.5 vj=0.6 n=1
+.ends photodiode

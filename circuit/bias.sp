@@ -1,0 +1,84 @@
+*==============================================================================
+* bias.sp  Weak-inversion beta-multiplier reference, five 10 uA sinks
+*==============================================================================
+.subckt bias vdda vss pd_a ib_in ib_i1 ib_i2 ib_dac ib_cmp
+
+*------------------------------------------------------------------------------
+* Reference core, 5 uA a branch
+*------------------------------------------------------------------------------
+xpa    vbc  vbp  vdda vdda sg13_hv_pmos w=4u   l=4u
+xpb    vbp  vbp  vdda vdda sg13_hv_pmos w=4u   l=4u
+xnd    vbc  vbc  vbn  vss  sg13_hv_nmos w=20u  l=1u    ; level shift for the cascode gate
+xna    vbn  vbn  vss  vss  sg13_hv_nmos w=100u l=1u    ; 0.05 uA/sq, weak inversion
+xnbc   vbp  vbc  nbd  vss  sg13_hv_nmos w=20u  l=1u    ; copies vbn onto nbd
+xnb    nbd  vbn  core vss  sg13_hv_nmos w=800u l=1u    ; K = 8
+xrc    core vss  vss  rsil w=0.5u l=803u               ; sets I, its tempco cancels the PTAT slope
+cw_vbn vbn  vss  30f                                   ; est. wire
+cw_vbp vbp  vss  30f                                   ; est. wire
+
+*------------------------------------------------------------------------------
+* Start-up
+*------------------------------------------------------------------------------
+xpsn   sense vbp  vdda vdda sg13_hv_pmos w=1u   l=4u   ; 1.2 uA up
+xnsn   sense vbn  vss  vss  sg13_hv_nmos w=2u   l=1u   ; 0.1 uA down, so sense rises once the P side carries a tenth of the kick
+xpkk   kick  sense vdda vdda sg13_hv_pmos w=1u   l=4u
+xpkg   vbc   pd_a kick vdda sg13_hv_pmos w=1u   l=1u
+
+*------------------------------------------------------------------------------
+* Cascode gate, 5 uA
+*------------------------------------------------------------------------------
+xpcg   vcas vbp  vdda vdda sg13_hv_pmos w=4u   l=4u
+xncg   vcas vcas cgs  vss  sg13_hv_nmos w=1u   l=1u    ; cascode replica at half width
+xrcg   cgs  vss  vss  rppd w=0.5u l=270u                ; 0.7 V, leaves 0.4 V on each bottom device
+
+*------------------------------------------------------------------------------
+* Master sink, 10 uA
+*------------------------------------------------------------------------------
+xpm1   vgm  vbp  vdda vdda sg13_hv_pmos w=4u   l=4u
+xpm2   vgm  vbp  vdda vdda sg13_hv_pmos w=4u   l=4u
+xnmc   vgm  vcas mm   vss  sg13_hv_nmos w=2u   l=1u
+xnmb   mm   vgm  msrc vss  sg13_hv_nmos w=4u   l=2u
+xrmb   msrc vss  vss  rppd w=0.5u l=58u                 ; 30 k, 0.3 V
+cw_vgm vgm  vss  50f                                   ; est. wire
+
+*------------------------------------------------------------------------------
+* Output sinks, 10 uA each
+*------------------------------------------------------------------------------
+xnic   ib_in  vcas min  vss sg13_hv_nmos w=2u l=1u
+xnib   min    vgm  sin  vss sg13_hv_nmos w=4u l=2u
+xrib   sin    vss  vss  rppd w=0.5u l=58u
+
+xn1c   ib_i1  vcas m1   vss sg13_hv_nmos w=2u l=1u
+xn1b   m1     vgm  s1   vss sg13_hv_nmos w=4u l=2u
+xr1b   s1     vss  vss  rppd w=0.5u l=58u
+
+xn2c   ib_i2  vcas m2   vss sg13_hv_nmos w=2u l=1u
+xn2b   m2     vgm  s2   vss sg13_hv_nmos w=4u l=2u
+xr2b   s2     vss  vss  rppd w=0.5u l=58u
+
+xndc   ib_dac vcas mdac    vss sg13_hv_nmos w=2u l=1u
+xndb   mdac   vgm  dac_src vss sg13_hv_nmos w=4u l=2u
+xrdb   dac_src vss vss     rppd w=0.5u l=58u
+
+xncc   ib_cmp vcas mcmp vss sg13_hv_nmos w=2u l=1u
+xncb   mcmp   vgm  scmp vss sg13_hv_nmos w=4u l=2u
+xrcb   scmp   vss  vss  rppd w=0.5u l=58u
+
+cw_in  ib_in  vss  50f                                 ; est. wire
+cw_i1  ib_i1  vss  50f                                 ; est. wire
+cw_i2  ib_i2  vss  50f                                 ; est. wire
+cw_dac ib_dac vss  50f                                 ; est. wire
+cw_cmp ib_cmp vss  50f                                 ; est. wire
+
+*------------------------------------------------------------------------------
+* Power-down
+*------------------------------------------------------------------------------
+xpinv  pd_b pd_a vdda vdda sg13_hv_pmos w=1u   l=0.45u
+xninv  pd_b pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
+xpdp   vbp  pd_b vdda vdda sg13_hv_pmos w=1u   l=0.45u
+xpdn   vbn  pd_a vss  vss  sg13_hv_nmos w=1u   l=0.45u
+xpdl   vbc  pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
+xpds   sense pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u ; arms the start-up
+xpdc   vcas pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
+xpdm   vgm  pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
+.ends bias

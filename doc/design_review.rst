@@ -1,0 +1,144 @@
+.. ============================================================================
+.. design_review.rst  Review findings on the modulator plan
+.. ============================================================================
+
+=============================
+Design review of the plan
+=============================
+
+1 Findings
+==========
+
+The plan is the document *Switched-Current Delta-Sigma Modulator:
+Architecture*. It was reviewed before design work by readers who had no part in it and
+worked concrete cases through it at the worst corner. Every finding below was
+folded into the plan. The table gives each finding's failing case, its
+severity, the fix (or the reason for none) and the bench or row that covers
+it. Where the covering part is later work, the entry says "not yet built" and
+the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold with rsil at wcs a strong-inversion reference runs 14 to
+       16% low, so the DAC top falls near 19.3 uA and inputs above it read
+       full scale with both integrators pinned.
+     - High
+     - Weak-inversion beta-multiplier on rsil (``circuit/bias.sp``), whose
+       tempco cancels the PTAT slope. The span is never narrowed.
+     - ``bias_startup`` (project row ``reference_current``, the plan's
+       spread of -14% to +18%). The schematic reads 8.53 uA at ss_cold and
+       11.89 uA at ff_hot, just outside it, so the row is pending: the
+       rsil sheet spread alone is +-14%. Span-top (20 uA) and overload
+       rows: not yet built.
+   * - R2
+     - 6 uA at ss_cold with the reference 15% low read 5.3% of span off,
+       and offset plus one count took a third of reset states past 6%.
+     - High
+     - Weak-inversion reference, systematic offset held below 0.03 uA by
+       the pedestal and its removal from one mirror and by the -2.5 uA level
+       taken from the 25 uA unit.
+     - ``conversion`` at every corner (``convert``).
+   * - R3
+     - Offset taken at mid-span counts the reference's gain spread (+1.5 and
+       -2.0 uA at the plan's corners).
+     - High
+     - Offset is the INT1 drift at zero input with the DAC code at one in
+       ten, where every reference-derived current cancels.
+     - ``offset`` (30 mismatch samples).
+   * - R4
+     - Copier bias, conveyor bias and the holding copier's noise took INT1
+       to 6.0 to 6.4 nA, so SNDR fell to 53.1 to 54.6 dB at ff_hot.
+     - High
+     - Every noise-carrying current source is degenerated with rppd.
+     - Circuits only. ``model_sndr`` and the model's noise terms: not yet
+       built.
+   * - R5
+     - 4.7 pF of photodiode and pad on a mirror input of 1/gm gives a
+       57 to 84 ns pole that moves with signal, HD2 -50 dBc at -6 dBFS.
+     - High
+     - Grounded-gate regulated input with loop gain of 30 or more.
+     - ``input_stability`` (``input_loop``). Input-stage tone bench and the
+       model's input pole: not yet built.
+   * - R6
+     - Running phases in power-down draw about 149 uA from the clock pins,
+       and the d_cosim sequencer draws nothing.
+     - Medium
+     - The clock generator holds phi1, phi2 and clk low while pd is high,
+       and ``phase_gate`` gates both phases with pd_a as well.
+     - ``powerdown_current`` (``powerdown``, clocks stopped). Leakage of the
+       synthesised sequencer from kit cells: not yet built.
+   * - R7
+     - A floating iin rises to VDDA + 0.31 V under light in power-down.
+     - Medium
+     - An hv PMOS ties iin to VDDA while pd_a is high.
+     - ``convert`` starts from a long power-down with light
+       (``bias_startup``, ``ready_time``, ``conversion`` rows).
+   * - R8
+     - int_reset fell mid-phi1 after edge 32, so only fifteen decisions were
+       discarded and the first sample after reset got at most 11 ns.
+     - Medium
+     - ``phase_gate`` retimes int_reset to rst_a at the next fall of phi1,
+       and the sequencer raises ready on edge 49 with the first kept output.
+     - ``wakeup`` (first kept output, 32 reset edges) and ``ready_time``.
+       Agreement row: not yet built.
+   * - R9
+     - One output moves a 256-output mean by 0.49% of span, so a 1%
+       agreement row is within quantisation of two runs 100 nA apart.
+     - High
+     - Model DC error within 20 nA, its parameters taken at 6 uA, the same
+       reset state and release timing, no noise for this row.
+     - ``agreement``: not yet built.
+   * - R10
+     - An offset total of 1.85% of span fails a 30-sample 3 sigma estimate
+       one time in five.
+     - Medium
+     - Random 3 sigma held under 1.25% of span by design.
+     - ``offset`` (30 mismatch samples).
+
+2 Second reading of the plan
+============================
+
+A second reading of the plan and the specification found three more cases.
+Each was checked with the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A chip that registers pd on the gated clk stops that clock and never
+       wakes. A clock gate one cycle slow puts ready at 50 T = 2.441 us.
+     - High
+     - pd is registered on the free-running clock from which clk is gated,
+       and the first clk edge follows the fall of pd by at most one period.
+       Every whole-circuit bench drives pd and clk that way
+       (``bench/clockgen.sp``).
+     - ``ready_time`` (``convert``), ``wakeup``.
+   * - S2
+     - The comparator regenerates at the fall of phi2, 1 ns before phi1
+       rises, and no budget held its decision and the DAC's switching.
+     - Medium
+     - The comparator amplifies continuously through phi2 and only latches
+       at its fall.
+     - ``decision`` (comparator, latch and DAC at every corner),
+       ``int1_step`` (the DAC bit comes from the real comparator).
+   * - S3
+     - The input loop's damping falls as its current rises, so a step from
+       the dark passes while full scale rings.
+     - Medium
+     - The 1 uA step is run from 0 uA and from 19 uA, and the larger
+       overshoot is reported.
+     - ``input_stability`` (``input_loop``).

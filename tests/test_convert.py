@@ -1,0 +1,133 @@
+#==============================================================================
+# test_convert.py  Decoded mean of the convert bench
+#==============================================================================
+import numpy as np
+import pytest
+
+from conftest import load_bench_script
+
+convert = load_bench_script("convert")
+
+PERIOD, T0, VDDD = 48.83e-9, 300e-9, 1.2
+
+
+def waves(ones_first, count=310, extra_before=0, ready_edge=49):
+    """clk edges at T0 + k * PERIOD; dout changes 0.3 ns after each edge."""
+    time = np.arange(0, T0 + (count + 2) * PERIOD, 0.2e-9)
+    clk = np.zeros_like(time)
+    dout = np.zeros_like(time)
+    ready = np.zeros_like(time)
+    for k in range(1, count + 1):
+        edge = T0 + k * PERIOD
+        clk[(time >= edge) & (time < edge + PERIOD / 2)] = VDDD
+        if k >= ready_edge:
+            ready[time >= edge + 0.3e-9] = VDDD
+            bit = ones_first(k - ready_edge)
+            dout[(time >= edge + 0.3e-9) & (time < edge + PERIOD + 0.3e-9)] = VDDD * bit
+    return time, dout, ready, clk
+
+
+def loop_waves(time, count=310, delay=0.6e-9, late=None, vdda=3.3):
+    """phi2 falls 12 ns before each clk edge; the bit toggles after each fall,
+    delay later, or late[1] later in cycle late[0]."""
+    phi2 = np.zeros_like(time)
+    bit = np.zeros_like(time)
+    level = 0.0
+    for k in range(1, count + 1):
+        fall = T0 + k * PERIOD - 12e-9
+        phi2[(time >= fall - 23.4e-9) & (time < fall)] = vdda
+        level = vdda - level
+        wait = late[1] if late is not None and k == late[0] else delay
+        bit[time >= fall + wait] = level
+    return phi2, bit
+
+
+def prepare(folder, iin, ones_first, delay=0.6e-9, late=None, **options):
+    time, dout, ready, clk = waves(ones_first, **options)
+    np.savetxt(folder / "convert_out.txt",
+               np.column_stack([time, dout, time, ready, time, clk]))
+    np.savetxt(folder / "convert_params.txt", [[iin, PERIOD, T0, VDDD]])
+    phi2, bit = loop_waves(time, delay=delay, late=late)
+    np.savetxt(folder / "convert_bit.txt", np.column_stack([time, phi2, time, bit]))
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_exact_code(run_folder, capsys):
+    # 87 ones in 256 decode to 25 uA x 87/256 - 2.5 uA = 5.996 uA
+    prepare(run_folder, 6e-6, lambda n: 1 if n < 87 else 0)
+    assert convert.main() == 0
+    result = figures(capsys)
+    assert result["ones"] == 87
+    assert result["decoded_ua"] == pytest.approx(25 * 87 / 256 - 2.5, abs=1e-4)
+    assert result["error_pct"] == pytest.approx(100 * abs(25 * 87 / 256 - 2.5 - 6) / 20, abs=1e-4)
+
+
+def test_outputs_after_the_window_are_ignored(run_folder, capsys):
+    prepare(run_folder, 10e-6, lambda n: 1 if n % 2 == 0 or n >= 256 else 0)
+    convert.main()
+    assert figures(capsys)["ones"] == 128
+
+
+def test_first_kept_output_counts(run_folder, capsys):
+    prepare(run_folder, 0.0, lambda n: 1 if n == 0 else 0)
+    convert.main()
+    assert figures(capsys)["ones"] == 1
+
+
+def test_error_is_a_distance(run_folder, capsys):
+    prepare(run_folder, 19e-6, lambda n: 1 if n < 200 else 0)
+    convert.main()
+    low = figures(capsys)["error_pct"]
+    prepare(run_folder, 19e-6, lambda n: 1 if n < 210 else 0)
+    convert.main()
+    high = figures(capsys)["error_pct"]
+    assert low > 0 and high > 0
+    assert low == pytest.approx(100 * abs(25 * 200 / 256 - 2.5 - 19) / 20, abs=1e-4)
+    assert high == pytest.approx(100 * abs(25 * 210 / 256 - 2.5 - 19) / 20, abs=1e-4)
+
+
+def test_too_few_outputs_fail(run_folder):
+    prepare(run_folder, 6e-6, lambda n: 0, count=200)
+    assert convert.main() == 1
+
+
+def test_no_ready_fails(run_folder):
+    prepare(run_folder, 6e-6, lambda n: 0, ready_edge=10 ** 6)
+    assert convert.main() == 1
+
+
+def test_missing_file_fails(run_folder):
+    prepare(run_folder, 6e-6, lambda n: 0)
+    (run_folder / "convert_out.txt").unlink()
+    assert convert.main() == 1
+
+
+def test_decision_time(run_folder, capsys):
+    prepare(run_folder, 6e-6, lambda n: 1 if n < 87 else 0, delay=0.8e-9)
+    assert convert.main() == 0
+    result = figures(capsys)
+    assert result["decide_max_ns"] == pytest.approx(0.8, abs=0.21)
+    assert result["bit_changes"] > 250
+
+
+def test_late_flip_sets_the_decision_time(run_folder, capsys):
+    # one slow decision after ready sets the figure
+    prepare(run_folder, 6e-6, lambda n: 1 if n < 87 else 0, late=(120, 4e-9))
+    assert convert.main() == 0
+    assert figures(capsys)["decide_max_ns"] == pytest.approx(4.0, abs=0.21)
+
+
+def test_slow_decision_before_ready_is_ignored(run_folder, capsys):
+    prepare(run_folder, 6e-6, lambda n: 1 if n < 87 else 0, late=(20, 4e-9))
+    assert convert.main() == 0
+    assert figures(capsys)["decide_max_ns"] < 1.0
+
+
+def test_missing_bit_file_fails(run_folder):
+    prepare(run_folder, 6e-6, lambda n: 1 if n < 87 else 0)
+    (run_folder / "convert_bit.txt").unlink()
+    assert convert.main() == 1
