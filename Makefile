@@ -15,9 +15,10 @@ all: build/sequencer.vvp
 
 include logic/Makefile.inc
 
-# main job: the whole circuit converting at the typical corner
+# main job: the whole circuit converting IIN at the typical corner
+IIN      ?= 6e-6
 convert: all deps
-	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER) --at iin=$(IIN)
 
 # one bench at one corner, e.g. make int1_step CORNER=ss_cold
 $(filter-out convert,$(BENCHES)): all deps

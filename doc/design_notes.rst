@@ -45,19 +45,20 @@ headroom above its saturation voltage at ss_cold.
 The failures below were met while the first cut was simulated. Each entry
 gives the case, its cause and the fix.
 
-2.1 Charge injection set the first integrator's leak
-----------------------------------------------------
+2.1 Dummy size and the first integrator's leak
+-----------------------------------------------
 
-With dummies of half the memory switch's width, ``int1_step`` at tt gave a
-leak of 0.593% a cycle against the specification's 0.5%. The memory switch
-closes between the conveyor's drain, a low-impedance node while sampling,
-and the storage capacitor, so well over half of the channel charge leaves
-towards the capacitor's side rather than splitting evenly. Dummies at three
-quarters of the switch width (0.45 um against 0.6 um) gave 0.315% at tt,
-but 0.661% at ss_cold. With the photodiode dark, dummies of 0.525 um gave
-0.486% at ss_cold and full-size dummies 0.361%, so the first integrator
-now has full-size dummies. Section 2.10 gives what the leak reads with the
-bench's present stimulus.
+With dummies of half the memory switch's width, sized for an even split of
+the channel charge, ``int1_step`` at tt gave a leak of 0.593% a cycle
+against the specification's 0.5%. The switch closes between the conveyor's
+drain, a low-impedance node while sampling, and the storage capacitor, so
+the split need not be even. Dummies at three quarters of the switch width
+(0.45 um against 0.6 um) gave 0.315% at tt, but 0.661% at ss_cold. With the
+photodiode dark, dummies of 0.525 um gave 0.486% at ss_cold and full-size
+dummies 0.361%, so the first integrator now has full-size dummies. Section
+2.10 shows that charge injection is not the main cause of the leak that
+remains at ss_cold, and what the leak reads with the bench's present
+stimulus.
 
 2.2 Whole-circuit operating point in power-down
 -----------------------------------------------
@@ -179,8 +180,10 @@ d_cosim. A 40-cycle cut of it took 4 min 49 s of one core at tt with the
 project's reltol of 1e-4 and 2 min 22 s with 1e-3. The bench keeps 1e-4,
 since the first integrator's rows are judged to 0.25% and the same options
 serve every bench. A whole ``convert`` run took 48 minutes at tt and
-SSCOLD at ss_cold in ``signoff sim`` with seven other runs sharing the
-machine's eight cores, so the bench is allowed 150 minutes.
+80 minutes at ss_cold in ``signoff sim`` with up to seven other runs sharing the
+machine's eight cores, so the bench is allowed 150 minutes. The whole
+sign-off of ``.ci/run`` took 74 minutes on eight cores; it starts the six
+``convert`` runs first, and the one at ss_cold ends last.
 
 2.12 A measurement name that a saved node shadowed
 --------------------------------------------------

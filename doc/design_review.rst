@@ -126,19 +126,33 @@ Each was checked with the shortest simulation that shows it.
        and the first clk edge follows the fall of pd by at most one period.
        Every whole-circuit bench drives pd and clk that way
        (``bench/clockgen.sp``).
-     - ``ready_time`` (``convert``), ``wakeup``.
+     - ``ready_time`` (``convert``: 2.393 us at every corner, schematic),
+       ``wakeup``.
    * - S2
      - The comparator regenerates at the fall of phi2, 1 ns before phi1
        rises, and no budget held its decision and the DAC's switching.
      - Medium
      - The comparator amplifies continuously through phi2 and only latches
-       at its fall.
-     - ``decision`` (comparator, latch and DAC at every corner),
-       ``int1_step`` (the DAC bit comes from the real comparator).
+       at its fall. The budget is 2.1 ns from the fall of p2 (phi2 after
+       the phase gate) to the DAC within 0.1% of its new level, since p1
+       rises 1 ns later and INT1 needs 22.3 ns of its 23.4 ns phase. At
+       +-0.5 uA from INT2 the schematic takes 1.29, 1.62 and 1.20 ns at
+       tt, ss_cold and ff_hot (``decision``). At a fixed +-50 nA the latched
+       bit did not follow the input at any corner, since that input lies
+       within the comparator's offset, so the bench cannot place the input
+       that close to the threshold. The whole circuit's loop does: the
+       worst change of the bit after p2 falls over a conversion at 6 uA
+       took 0.688, 0.755 and 0.642 ns, leaving the DAC its 1.0 ns.
+     - Project rows ``decision_time`` (``decision``) and
+       ``decision_in_loop`` (``convert``, every change of the bit over the
+       conversion); ``int1_step`` takes the DAC bit from the real
+       comparator.
    * - S3
      - The input loop's damping falls as its current rises, so a step from
        the dark passes while full scale rings.
      - Medium
      - The 1 uA step is run from 0 uA and from 19 uA, and the larger
        overshoot is reported.
-     - ``input_stability`` (``input_loop``).
+     - ``input_stability`` (``input_loop``): 7.44%, 4.12% and 9.15% at
+       tt, ss_cold and ff_hot on the schematic, the step to 20 uA setting
+       the figure at tt and ff_hot.

@@ -59,12 +59,45 @@ is 25 uA times the mean of dout, less 2.5 uA.
 
 ## 3 Results
 
-The figures below come from `signoff sim` runs of the benches in
-`signoff/modulator.toml` on the schematic netlists, with estimated wire loads.
-No part of the design is drawn yet, and no figure comes from the model or an
-extracted layout. Each figure names the bench that made it.
+The figures below come from one run of the whole sign-off,
+`signoff run signoff/modulator.toml` as `.ci/run` calls it, on the
+schematic netlists with estimated wire loads. No part of the design is
+drawn yet, and no figure comes from the model or an extracted layout. Each
+figure names the bench that made it; a row's corners are the specification's
+(a dash is a corner that the row does not name).
 
-RESULTS_TABLE
+At the default 6 uA and the typical corner the whole circuit draws
+2.13 mW from its supplies and clock inputs (`convert`).
+
+The limits are the specification's, except in the rows marked "project",
+which the project adds for what the specification implies. "unmet" marks a
+row that stands in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|-----|-------|----|---------|--------|-------|
+| int1_settling, error after one phase | <= 0.25 % | 0.0238 | 0.0145 | 0.0091 | int1_step |
+| int1_leak, state lost a cycle | <= 0.5 % | 0.187 | 0.888 unmet | 0.002 | int1_step |
+| int1_stability, overshoot | <= 10 % | 0.114 | 0.104 | 0.196 | int1_loop |
+| int2_stability, overshoot | <= 10 % | 0 | 0 | 0 | int2_loop |
+| input_stability, overshoot (0 and 19 uA) | <= 10 % | 7.44 | 4.12 | 9.15 | input_loop |
+| bias_startup, error 1.5 us after release | <= 1 % | 3.4e-5 | 2.9e-4 | 6.2e-5 | convert |
+| ready_time | <= 2.4 us | 2.393 | 2.393 | 2.393 | convert |
+| conversion at 6 uA | <= 6 % of span | 0.51 | 4.86 | 4.90 | convert |
+| conversion_typical at 1, 10, 19 uA | <= 2 % of span | 0.08, 0.00, 0.08 | - | - | convert |
+| active_power at 1, 10, 19 uA | <= 3.2 mW | 2.11, 2.14, 2.15 | - | - | convert |
+| powerdown_current | <= 2 uA | 0.0012 | 0.00029 | 0.062 | powerdown |
+| offset, 3 sigma of 30 samples | -2 to 2 % of span | -1.07 to 0.93 | - | - | offset |
+| reference_current (project) | 8.6 to 11.8 uA | 10.00 | 8.53 unmet | 11.89 unmet | bias_startup |
+| decision_time at +-0.5 uA (project) | <= 2.1 ns | 1.29 | 1.62 | 1.20 | decision |
+| decision_in_loop, worst (project) | <= 1.1 ns | 0.688 | 0.755 | 0.642 | convert |
+| reset_cycles (project) | 32 edges | 32 | 32 | 32 | wakeup |
+| first_kept_output (project) | 1 | 1 | 1 | 1 | wakeup |
+
+At ss_cold and ff_hot the conversion error comes mostly from the
+reference's spread, which the DAC levels follow: the reading is the input
+divided by the reference's ratio to 10 uA (0.853 at ss_cold, 1.189 at
+ff_hot). The span above the DAC's top level at ss_cold (near 19.2 uA) is
+not yet judged; its row (span_top) is not built.
 
 Rows not yet met or not yet built are listed in `signoff/pending`.
 
@@ -76,7 +109,8 @@ kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed
 off.
 
 The main job builds the sequencer and runs the whole circuit converting
-6 uA at the typical corner, printing its figures:
+6 uA at the typical corner, printing its figures (about half an hour on
+one core; `IIN=10e-6` sets another input):
 
     make convert
 
@@ -85,7 +119,8 @@ The tests of the project's own measurement scripts run with:
     make test
 
 Any bench runs alone at one corner, for example `make int1_step CORNER=ss_cold`.
-`make signoff` runs the whole sign-off, which takes tens of minutes.
+`make signoff` runs the whole sign-off, which took 74 minutes on eight
+cores, most of it the whole-circuit run at ss_cold.
 Continuous integration is `.ci/run`.
 
 ## 5 Files
