@@ -163,14 +163,17 @@ schematic at ss_cold with ``signoff sim``:
    DAC's step in the copy), far above the fit's rms of 6.2 nA.
 3. Storage capacitance. Memory capacitors 1.5 times larger read 1.010%,
    with a settling error of 0.0014%. The leak is therefore not set by
-   charge injection into the capacitor, which would fall as 1/C, but by
-   something that a slower copier makes worse, such as a slow settling
-   tail of the conveyor loop that the settling row does not see, since its
-   reference run stretches only phi1.
+   charge injection into the capacitor, which would fall as 1/C.
 
-The row stays in ``signoff/pending`` with its figure. The next step is to
-measure the settling of the phi2 copier and of the conveyor loop apart
-from the loop's decisions.
+A diagnostic run, not a fix, then lengthened both phases by 25 ns with the
+same stimulus and fitted the leak in the same way: 0.675% at ss_cold and
+0.073% at tt. A slow settling tail, which the settling row does not see
+since its reference run stretches only phi1, therefore accounts for about
+a quarter of the leak at ss_cold and more than half at tt; the rest at
+ss_cold is static, and its cause is not yet found. The output conductance
+of the memory and the conveyor's gain at -40 C are the next suspects.
+
+The row stays in ``signoff/pending`` with its figure.
 
 2.11 Run time of the whole-circuit bench
 ----------------------------------------
@@ -180,10 +183,9 @@ d_cosim. A 40-cycle cut of it took 4 min 49 s of one core at tt with the
 project's reltol of 1e-4 and 2 min 22 s with 1e-3. The bench keeps 1e-4,
 since the first integrator's rows are judged to 0.25% and the same options
 serve every bench. A whole ``convert`` run took 48 minutes at tt and
-80 minutes at ss_cold in ``signoff sim`` with up to seven other runs sharing the
-machine's eight cores, so the bench is allowed 150 minutes. The whole
-sign-off of ``.ci/run`` took 74 minutes on eight cores; it starts the six
-``convert`` runs first, and the one at ss_cold ends last.
+80 minutes at ss_cold in ``signoff sim`` with up to seven other runs
+sharing the machine's eight cores, so the bench is allowed 150 minutes.
+Section 3 gives the times of the sign-off run.
 
 2.12 A measurement name that a saved node shadowed
 --------------------------------------------------
@@ -192,3 +194,81 @@ Saving the supply node vddd, which the power figure needs, made the name
 vddd in the control block a vector of node voltages rather than the
 parameter, and the ready time's threshold failed to evaluate. The deck now
 passes the logic supply to the control block as vlogic.
+
+3 Run time of each bench
+========================
+
+The times below are from the sign-off run of ``.ci/run`` on the committed
+design (schematic netlists): ``signoff run`` ran one ngspice thread a run
+and eight runs at a time on the machine's eight cores (for its first 20
+minutes one more whole-circuit run shared the machine). ngspice printed no
+CPU time, so each figure is the wall time of one run, from the time its
+deck was written to the last write of its log or of its measurement
+script's output; with one thread a run and about as many runs as cores, that
+is close to the run's CPU time, but it is not a CPU-time reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Bench
+     - tt (min)
+     - ss_cold (min)
+     - ff_hot (min)
+     - Remark
+   * - convert
+     - 41.9
+     - 71.3
+     - 40.7
+     - tt at 1, 10 and 19 uA: 40.2, 41.7 and 40.1
+   * - int1_step
+     - 5.0
+     - 11.1
+     - 4.9
+     - normal and stretched run
+   * - offset
+     - 1.6 to 2.4
+     - -
+     - -
+     - 30 samples, 53.4 minutes in all
+   * - decision
+     - 2.3
+     - 2.7
+     - 2.3
+     -
+   * - int1_loop
+     - 1.6
+     - 3.2
+     - 1.5
+     -
+   * - int2_loop
+     - 1.6
+     - 3.2
+     - 1.5
+     -
+   * - input_loop
+     - 0.5
+     - 0.5
+     - 0.5
+     -
+   * - powerdown
+     - 0.2
+     - 0.4
+     - 0.2
+     -
+   * - wakeup
+     - 0.1
+     - 0.1
+     - 0.1
+     -
+   * - bias_startup
+     - under 0.1
+     - under 0.1
+     - under 0.1
+     -
+
+The plan budgets 8 minutes of one thread for ``convert``; the first cut
+takes 42 minutes at tt and 71 minutes at ss_cold, five to nine times the
+budget. The whole sign-off took 74 minutes. Section 2.11 gives what a
+looser tolerance would save; the bench keeps the project's reltol of 1e-4
+until a faster deck is shown to give the same figures.

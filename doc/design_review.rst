@@ -101,7 +101,8 @@ the item stands in ``signoff/pending``.
        one time in five.
      - Medium
      - Random 3 sigma held under 1.25% of span by design.
-     - ``offset`` (30 mismatch samples).
+     - ``offset`` (30 mismatch samples): mean -0.07% and 3 sigma 1.00% of
+       span at tt on the schematic.
 
 2 Second reading of the plan
 ============================

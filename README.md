@@ -109,7 +109,7 @@ kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed
 off.
 
 The main job builds the sequencer and runs the whole circuit converting
-6 uA at the typical corner, printing its figures (about half an hour on
+6 uA at the typical corner, printing its figures (about 45 minutes on
 one core; `IIN=10e-6` sets another input):
 
     make convert
