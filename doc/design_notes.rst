@@ -43,7 +43,10 @@ headroom above its saturation voltage at ss_cold.
 ==============================
 
 The failures below were met while the first cut was simulated. Each entry
-gives the case, its cause and the fix.
+gives the case, its cause and the fix. Every figure in this section comes
+from ``signoff sim`` runs of the named bench at the named corner on the
+schematic netlists, with estimated wire loads; none comes from the model
+or an extracted layout.
 
 2.1 Dummy size and the first integrator's leak
 -----------------------------------------------
@@ -193,7 +196,26 @@ Section 3 gives the times of the sign-off run.
 Saving the supply node vddd, which the power figure needs, made the name
 vddd in the control block a vector of node voltages rather than the
 parameter, and the ready time's threshold failed to evaluate. The deck now
-passes the logic supply to the control block as vlogic.
+passes the logic supply to the control block as vlogic. Before that, the
+deck had not saved the supply nodes at all, and the power figure failed
+for want of v(vdda).
+
+2.13 Decision time measured from the wrong clock
+------------------------------------------------
+
+The first in-loop decision time was taken from the fall of the external
+phi2, and read 1.2 ns at tt against a 1.1 ns budget. The comparator
+latches on p2, phi2 after the phase gate, which delays p1 alike by
+0.63 ns, and the ``decision`` bench measures from p2. ``convert`` now
+writes p2 with the bit, and the sign-off run reads 0.69 ns at tt.
+
+2.14 A logic-only bench and the corner's VDDA
+---------------------------------------------
+
+``signoff sim`` refused ``wakeup``, whose deck runs the sequencer from
+VDDD alone and never uses the corner's VDDA. The bench now carries two
+project rows (``reset_cycles`` and ``first_kept_output``) whose reason says
+so, which also puts its figures under judgement.
 
 3 Run time of each bench
 ========================

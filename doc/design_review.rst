@@ -16,6 +16,10 @@ folded into the plan. The table gives each finding's failing case, its
 severity, the fix (or the reason for none) and the bench or row that covers
 it. Where the covering part is later work, the entry says "not yet built" and
 the item stands in ``signoff/pending``.
+Every figure below comes from the schematic netlists, with estimated wire
+loads, in the sign-off run of ``.ci/run`` (``signoff run
+signoff/modulator.toml``), except where an entry names a ``signoff sim``
+run.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +142,9 @@ Each was checked with the shortest simulation that shows it.
        the phase gate) to the DAC within 0.1% of its new level, since p1
        rises 1 ns later and INT1 needs 22.3 ns of its 23.4 ns phase. At
        +-0.5 uA from INT2 the schematic takes 1.29, 1.62 and 1.20 ns at
-       tt, ss_cold and ff_hot (``decision``). At a fixed +-50 nA the latched
-       bit did not follow the input at any corner, since that input lies
+       tt, ss_cold and ff_hot (``decision``). In ``signoff sim`` runs of
+       ``decision`` at a fixed +-50 nA the latched bit did not follow the
+       input at any corner, since that input lies
        within the comparator's offset, so the bench cannot place the input
        that close to the threshold. The whole circuit's loop does: the
        worst change of the bit after p2 falls over a conversion at 6 uA

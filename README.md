@@ -63,8 +63,8 @@ The figures below come from one run of the whole sign-off,
 `signoff run signoff/modulator.toml` as `.ci/run` calls it, on the
 schematic netlists with estimated wire loads. No part of the design is
 drawn yet, and no figure comes from the model or an extracted layout. Each
-figure names the bench that made it; a row's corners are the specification's
-(a dash is a corner that the row does not name).
+figure names the bench that made it; a dash is a corner at which the row
+is not judged.
 
 At the default 6 uA and the typical corner the whole circuit draws
 2.13 mW from its supplies and clock inputs (`convert`).
