@@ -7,11 +7,19 @@ PYTHON   ?= python3
 CONFIG   := signoff/modulator.toml
 CORNER   ?= tt
 BENCHES  := int1_step int1_loop int2_loop input_loop offset bias_startup \
-            decision shifters wakeup convert powerdown
+            decision shifters wakeup convert powerdown input_tone
 
-.PHONY: all convert test deps signoff pending clean $(BENCHES)
+.PHONY: all convert overload crossings test deps signoff pending clean $(BENCHES)
 
-all: build/sequencer.vvp
+all: deps build/sequencer.vvp build/layout/integrator1.gds
+
+# drawn first integrator, and the picture of it in doc/
+.PHONY: layout
+layout: build/layout/integrator1.gds
+build/layout/integrator1.gds: layout/integrator1.py
+	$(PYTHON) layout/integrator1.py $@
+doc/integrator1_layout.png: build/layout/integrator1.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 include logic/Makefile.inc
 
@@ -24,15 +32,36 @@ convert: all deps
 $(filter-out convert,$(BENCHES)): all deps
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
+# overload recovery at the three corners, too long for CI (over an hour a corner)
+overload: all deps
+	$(SIGNOFF) sim $(CONFIG) overload --corner tt,ss_cold,ff_hot -j 1
+
+# block benches at the crossing corners, one run at a time, outside CI
+CROSSING_CONFIG  := bench/crossings.toml
+CROSSINGS        := ss_cold_typ,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES ?= bias_startup input_loop shifters powerdown int1_loop \
+                    int2_loop decision int1_step
+crossings: all deps
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $(CROSSINGS) -j 1 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	  cat build/crossings/$$bench.log; \
+	done; \
+	$(PYTHON) bench/crossings.py build/crossings > build/crossings/table.md || status=1; \
+	echo "table in build/crossings/table.md"; exit $$status
+
 # Python packages that the measurements and tests import
 deps:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
-	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	@$(PYTHON) -c 'import numpy, pytest, klayout.db' 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest klayout
 
 test: all deps
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, the drawn block first; the last line is the main verdict
 signoff: all
+	$(SIGNOFF) run signoff/integrator1.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

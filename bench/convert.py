@@ -91,6 +91,7 @@ def main():
         return 1
     decoded = DAC_FULL * bits.mean() - DAC_LOW
     print(f"ones = {int(bits.sum())}")
+    print(f"ones_fraction = {bits.mean():.5f}")
     print(f"decoded_ua = {decoded * 1e6:.4f}")
     print(f"error_pct = {100 * abs(decoded - iin) / SPAN:.4f}")
     print(f"bit_changes = {len(delays)}")

@@ -33,9 +33,16 @@ xdut  vdda vddd 0 iin phi1 phi2 pd int_reset bit_d modulator
 xseq  vddd 0 clk pd bit_d int_reset ready dout sequencer_cosim
 
 .control
-save v(dout) v(ready) v(clk) v(xdut.xbias.dac_src) v(phi1) v(phi2) v(vdda) v(vddd) v(xdut.bit) v(xdut.p2)
+save v(dout) v(ready) v(clk) v(phi1) v(phi2) v(vdda) v(vddd) v(xdut.bit) v(xdut.p2)
 + i(vdda) i(vddd) i(v.xclk.vphi1) i(v.xclk.vphi2) i(v.xclk.vclk)
++ v(xdut.xbias.sin) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.dac_src) v(xdut.xbias.scmp)
++ v(xdut.xint1.sdj) v(xdut.xint2.sja)
 echo "$&iin $&tper $&t0 $&vlogic" > convert_params.txt
+
+* The sequencer in d_cosim makes ngspice force trtol to 1 on the whole
+* circuit. 7 restores the value of every deck without XSPICE devices; looser
+* values stopped in the photodiode's junction (design notes, section 2.15).
+set xtrtol=7
 tran 1n $&tstop
 
 * wake-up
@@ -43,11 +50,26 @@ let half = vlogic / 2
 meas tran tready when v(ready)=$&half rise=1
 let ready_us = (tready - t0) * 1e6
 echo "ready_us = $&ready_us"
-let tbias = t0 + 1.5e-6
+* bias outputs, each as the drop across its degeneration resistor, averaged
+* over a period 1.5 us after the release and over the last period. The first
+* integrator's dump copier source stands for its copier sources: the same
+* device on the same gate line, and a net that the extraction names.
+let tbias1 = t0 + 1.5e-6 - tper / 2
+let tbias2 = t0 + 1.5e-6 + tper / 2
 let tlast = tstop - tper
-meas tran vbias_early find v(xdut.xbias.dac_src) at=$&tbias
-meas tran vbias_final avg v(xdut.xbias.dac_src) from=$&tlast to=$&tstop
-let bias_error_pct = 100 * abs(vbias_early / vbias_final - 1)
+let bias_error_pct = 0
+let drop_input = v(xdut.xbias.sin)
+let drop_i1    = v(xdut.xbias.s1)
+let drop_i2    = v(xdut.xbias.s2)
+let drop_dac   = v(xdut.xbias.dac_src)
+let drop_cmp   = v(xdut.xbias.scmp)
+let drop_int1  = v(vdda) - v(xdut.xint1.sdj)
+let drop_int2  = v(vdda) - v(xdut.xint2.sja)
+foreach output input i1 i2 dac cmp int1 int2
+  meas tran bias_early avg drop_$output from=$&tbias1 to=$&tbias2
+  meas tran bias_final avg drop_$output from=$&tlast to=$&tstop
+  let bias_error_pct = max(bias_error_pct, 100 * abs(bias_early / bias_final - 1))
+end
 echo "bias_error_pct = $&bias_error_pct"
 
 * power over the 256 kept outputs, supplies and clock pins
@@ -62,5 +84,6 @@ wrdata convert_out.txt v(dout) v(ready) v(clk)
 * the comparator's latched bit against p2 (phi2 after the phase gate, which
 * delays p1 alike), for the decision time in the loop
 wrdata convert_bit.txt v(xdut.p2) v(xdut.bit)
+rusage all
 .endc
 .end

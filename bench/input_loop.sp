@@ -1,54 +1,85 @@
-input_loop: regulated input stage driven by the photodiode model
+input_loop: regulated input stage on the integrators' summing nodes
 *==============================================================================
 * input_loop.sp  Input regulation loop, steps at both ends of the span
 *==============================================================================
 .include bench/photodiode.sp
-.param t1=0.6u t2=1.2u t3=1.8u t4=2.4u
+.param tper=48.83n tph=23.4n tgap=1n tfirst=10n
+.param ilevel=0 istep=0
+.param tstep={tfirst+4*tper}
+.param tstop={tfirst+6*tper}
+.csparam tper={tper}
+.csparam tph={tph}
+.csparam tgap={tgap}
+.csparam tfirst={tfirst}
+.csparam tstop={tstop}
 
 *------------------------------------------------------------------------------
-* Supplies, power-down, bias
+* Supplies and control
 *------------------------------------------------------------------------------
 vdda   vdda 0 {vdd}
+vddd   vddd 0 {vddd}
 vpd    pds  0 0
 rpd    pds  pd_a 50
-xbias  vdda 0 pd_a ib vdda vdda vdda vdda bias
+vrst   rsts 0 pwl(0 {vdd} {tfirst+2*tper+tph/2} {vdd} {tfirst+2*tper+tph/2+0.2n} 0)
+rrst   rsts rst_in 50
+
+*------------------------------------------------------------------------------
+* Phases, 50 ohm and 200 ps edges
+*------------------------------------------------------------------------------
+vphi1  p1s  0 pulse(0 {vdd} {tfirst-0.1n} 0.2n 0.2n {tph-0.2n} {tper})
+vphi2  p2s  0 pulse(0 {vdd} {tfirst+tph+tgap-0.1n} 0.2n 0.2n {tph-0.2n} {tper})
+rphi1  p1s  phi1 50
+rphi2  p2s  phi2 50
 
 *------------------------------------------------------------------------------
 * Photodiode and device under test
 *------------------------------------------------------------------------------
-* iprobe carries only the small-signal drive and the operating point of the
-* high-end AC run. It is zero during the transient.
-xpd    vdda pdn photodiode i0=0 i1=1u i2=10u i3=19u i4=20u t1={t1} t2={t2} t3={t3} t4={t4}
+* The photocurrent steps by istep as phi1 of cycle 4 begins. iprobe carries
+* only the small-signal drive and the operating point of the high-end AC
+* run, and is zero during the transients.
+xpd    vdda pdn photodiode i0={ilevel} i1={ilevel+istep} t1={tstep}
 iprobe vdda pdn dc 0 ac 1
 vpin   pdn  iin 0
-xdut   vdda 0 pd_a iin in1 in2 ib input_stage
+xin    vdda 0 pd_a iin in1 in2 ib_in input_stage
+vam1   sum1 in1  0
+vam2   sum2 in2  0
 
 *------------------------------------------------------------------------------
-* Stand-in integrator inputs, 60 uA diodes near 1.0 V
+* Loop without the sequencer, as in the analog top
 *------------------------------------------------------------------------------
-iload  vbl  0 60u
-xpl    vbl  vbl  sl   vdda sg13_hv_pmos w=20u l=1u
-xrl    vdda sl   vdda rppd w=1u l=19u
-xpl1   ld1  vbl  sl1  vdda sg13_hv_pmos w=20u l=1u
-xrl1   vdda sl1  vdda rppd w=1u l=19u
-xnl1   ld1  ld1  0    0    sg13_hv_nmos w=8u  l=1u
-xpl2   ld2  vbl  sl2  vdda sg13_hv_pmos w=20u l=1u
-xrl2   vdda sl2  vdda rppd w=1u l=19u
-xnl2   ld2  ld2  0    0    sg13_hv_nmos w=8u  l=1u
-vam1   ld1  in1  0
-vam2   ld2  in2  0
+xpg    vdda 0 phi1 phi2 pd_a rst_in p1 p2 rst_a phase_gate
+xbias  vdda 0 pd_a ib_in ib_i1 ib_i2 ib_dac ib_cmp bias
+xint1  vdda 0 p1 p2 rst_a pd_a sum1 sum2 dump ib_i1 integrator1
+xint2  vdda 0 p1 p2 rst_a pd_a sum2 out2 dump ib_i2 integrator2
+xcmp   vdda 0 p2 rst_a pd_a out2 bit bit_b ib_cmp comparator
+xdac   vdda 0 pd_a bit bit_b sum1 sum2 dump ib_dac dac
+xld    vdda vddd 0 bit bit_d level_down
+xkit   kit_y bit_d vddd 0 sg13g2_buf_1
+
+cw_sum1 sum1 0 60f
+cw_sum2 sum2 0 60f
+cw_out2 out2 0 20f
+cw_dump dump 0 80f
+cw_p1   p1   0 100f
+cw_p2   p2   0 100f
+cw_bit  bit  0 30f
+cw_bitb bit_b 0 30f
 
 .control
-save i(vpin) i(vam1) i(vam2) v(iin) v(xdut.vg) v(in1)
+save i(vpin) i(vam1) i(vam2) v(iin) v(xin.vg) v(xin.s11) v(xin.s12)
+echo "$&tper $&tph $&tgap $&tfirst" > input_loop_timing.txt
 
 *------------------------------------------------------------------------------
 * Loop gain and closed-loop pole, dark and at 20 uA
 *------------------------------------------------------------------------------
+* The operating point is the state at time 0: phases low and the
+* integrators in reset, so both outputs run into the dump copier, a summing
+* node held by its conveyor like x.
 op
 let vin_dark = v(iin)
 set v_iin = "$&vin_dark"
 ac dec 20 100k 1g
-let loop = abs(v(xdut.vg) / v(iin))
+let loop = abs(v(xin.vg) / v(iin))
 let pin = abs(i(vpin))
 let out = abs(i(vam1))
 meas ac loop_dark find loop at=100k
@@ -69,10 +100,10 @@ set out_peak_dark_db = "$&pk_db"
 
 alter iprobe dc=20u
 op
-let vg_high = v(xdut.vg)
+let vg_high = v(xin.vg)
 set v_vg_high = "$&vg_high"
 ac dec 20 100k 1g
-let loop = abs(v(xdut.vg) / v(iin))
+let loop = abs(v(xin.vg) / v(iin))
 let pin = abs(i(vpin))
 let out = abs(i(vam1))
 meas ac loop_high find loop at=100k
@@ -93,37 +124,27 @@ set out_peak_high_db = "$&pk_db"
 alter iprobe dc=0
 
 *------------------------------------------------------------------------------
-* Steps 0 to 1 uA and 19 to 20 uA, static gain and offset
+* Steps 0 to 1 uA and 19 to 20 uA, each against a run without the step
 *------------------------------------------------------------------------------
-tran 0.1n 3u
-let ierr = i(vam1) - i(vpin)
-meas tran off1     avg ierr     from=0.4u to=0.6u
-meas tran i1_0     avg i(vam1)  from=0.4u to=0.6u
-meas tran i2_0     avg i(vam2)  from=0.4u to=0.6u
-meas tran pin_0    avg i(vpin)  from=0.4u to=0.6u
-meas tran i1_1     avg i(vam1)  from=1.1u to=1.2u
-meas tran i1_10    avg i(vam1)  from=1.7u to=1.8u
-meas tran i2_10    avg i(vam2)  from=1.7u to=1.8u
-meas tran pin_10   avg i(vpin)  from=1.7u to=1.8u
-meas tran i1_19    avg i(vam1)  from=2.3u to=2.4u
-meas tran i1_20    avg i(vam1)  from=2.9u to=3.0u
-meas tran peak_low  max i(vam1) from=0.6u to=1.0u
-meas tran peak_high max i(vam1) from=2.4u to=2.8u
+* The x1 mirror's current is read at its degeneration resistors, ahead of
+* the output node, whose capacitance carries the summing nodes' transients
+* after each steering edge.
+tran 0.1n $&tstop
+wrdata input_loop_low_base.txt i(vam1) i(vam2) i(vpin) v(xin.s11) v(xin.s12)
+alterparam istep=1u
+reset
+tran 0.1n $&tstop
+wrdata input_loop_low_step.txt i(vam1) i(vam2) i(vpin) v(xin.s11) v(xin.s12)
+alterparam ilevel=19u
+alterparam istep=0
+reset
+tran 0.1n $&tstop
+wrdata input_loop_high_base.txt i(vam1) i(vam2) i(vpin) v(xin.s11) v(xin.s12)
+alterparam istep=1u
+reset
+tran 0.1n $&tstop
+wrdata input_loop_high_step.txt i(vam1) i(vam2) i(vpin) v(xin.s11) v(xin.s12)
 
-let os_low  = (peak_low  - i1_1)  / (i1_1  - i1_0)  * 100
-let os_high = (peak_high - i1_20) / (i1_20 - i1_19) * 100
-let os_low  = os_low  * (os_low  gt 0)
-let os_high = os_high * (os_high gt 0)
-let os      = os_low * (os_low ge os_high) + os_high * (os_high gt os_low)
-let gain1   = (i1_10 - i1_0) / (pin_10 - pin_0)
-let gain2   = (i2_10 - i2_0) / (pin_10 - pin_0)
-let off_na  = off1 * 1e9
-echo "overshoot_pct = $&os"
-echo "overshoot_low_pct = $&os_low"
-echo "overshoot_high_pct = $&os_high"
-echo "gain1 = $&gain1"
-echo "gain2 = $&gain2"
-echo "offset1_na = $&off_na"
 echo "loop_gain_dark = $loop_gain_dark"
 echo "loop_gain_high = $loop_gain_high"
 echo "pole_dark_mhz = $pole_dark_mhz"
@@ -134,5 +155,6 @@ echo "out_peak_dark_db = $out_peak_dark_db"
 echo "out_peak_high_db = $out_peak_high_db"
 echo "v_iin = $v_iin"
 echo "v_vg_high = $v_vg_high"
+rusage all
 .endc
 .end

@@ -2,106 +2,131 @@
 #==============================================================================
 # int1_step.py  Settling and leak of the first integrator
 #==============================================================================
-"""Reads the two runs that bench/int1_step.sp writes into $SIGNOFF_DIR.
+"""Reads the runs that bench/int1_step.sp writes into $SIGNOFF_DIR, each
+holding the current of the first integrator's output copy. The copy mirrors
+copier b's memory gate with its drain at x2, which the second integrator holds
+steady in reset, so it reads copier b's own current scaled by c1. Copier a
+samples in phi1 and copier b in phi2.
 
-settle_pct is the error of the first integrator's copier at the end of one
-normal phase after the DAC's 0 to 1 step, against the same step in a run whose
-phi1 is five times longer, in % of the step. leak_pct is the state lost per
-cycle, from a least-squares fit of the sampled state sequence
-c[n+1] - c[n] = -leak * c[n] + a * bit[n] + b.
+settle_pct: the 25 uA step of the first sample after reset, read at the end
+of the next phi2. With phi2 stretched, copier b settles and the copy carries
+copier a's error alone; the normal run adds copier b's own error, and the run
+with both phases stretched is the settled reference. The worse copier is
+reported, in % of the step.
+
+leak_pct: the state is the copy's fall below its reset value, sampled at the
+end of each phi1 while copier b holds. Under a DAC pattern that cancels the
+input, the state drifts by delta - leak * state a cycle. The run near zero
+gives delta, and the runs near +15 uA and -15 uA give the leak of each sign;
+the worse is reported.
 """
 import os
 import sys
 
 import numpy as np
 
-SETTLE_MARGIN = 1e-9      # sample the copy this long before phi1 falls
-RELEASE_CYCLE = 3         # first whole sample after reset, released at the fall of phi1 in cycle 2
-FIRST_CYCLE = 5           # leak fit starts once the state has left its reset value
+SETTLE_MARGIN = 1e-9      # sample this long before a phase ends
+RELEASE_CYCLE = 3         # first sample after reset, released at the fall of phi1 in cycle 2
+FIRST_HELD = 6            # the input has settled from its first-cycle level by here
+LEAST_CYCLES = 40         # cycles the leak fit must span
+RUNS = ("normal", "long2", "long", "plus", "zero", "minus")
 
 
 def read_run(path):
+    """Time and the copy's current."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 4 or data.shape[0] < 100:
-        raise ValueError(f"{path}: expected time, copy current, time, bit columns")
-    return data[:, 0], data[:, 1], data[:, 3]
+    if data.shape[1] < 2 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: expected time and the copy's current")
+    return data[:, 0], data[:, 1]
 
 
-def sample_cycles(time, copy, bit, timing, stretch, threshold):
-    period, phase, _, first = timing
-    period = period + stretch
-    count = int((time[-1] - first) // period)
-    if count < 3:
-        raise ValueError("run too short for one cycle")
-    ends = first + np.arange(count) * period + phase + stretch - SETTLE_MARGIN
-    middles = first + np.arange(count) * period + phase / 2
-    copies = np.interp(ends, time, copy)
-    bits = (np.interp(middles, time, bit) > threshold).astype(int)
-    return copies, bits
+def phase_ends(timing, stretch1, stretch2, cycles, phase):
+    """End of phi1 (phase 1) or phi2 (phase 2) of each cycle, less the margin."""
+    period, length, gap, first = timing
+    starts = first + np.arange(cycles) * (period + stretch1 + stretch2)
+    end = length + stretch1 if phase == 1 else 2 * length + stretch1 + gap + stretch2
+    return starts + end - SETTLE_MARGIN
 
 
-def settling(normal, long_run):
-    copies, bits = normal
-    ref_copies, ref_bits = long_run
-    for k in range(RELEASE_CYCLE + 1, min(len(bits), len(ref_bits)) - 1):
-        if bits[k - 1] == 0 and bits[k] == 1:
-            break
-    else:
-        raise ValueError("no 0 to 1 step of the DAC in the normal run")
-    if not np.array_equal(bits[:k + 1], ref_bits[:k + 1]):
-        raise ValueError("the long run took other decisions before the step")
-    step = ref_copies[k + 1] - ref_copies[k]
-    if abs(step) <= 0:
-        raise ValueError("the step moved nothing")
-    error = (copies[k + 1] - copies[k]) - step
-    return 100 * abs(error / step), k
+def sample(run, timing, stretch1, stretch2, cycles, phase):
+    time, copy = run
+    ends = phase_ends(timing, stretch1, stretch2, cycles, phase)
+    if ends[-1] > time[-1]:
+        raise ValueError(f"run ends at {time[-1]:.4g} s, before cycle {cycles - 1} does")
+    return np.interp(ends, time, copy)
 
 
-def leak_fit(copies, bits):
-    """Leak in % a cycle and the rms residual of the fit in amperes."""
-    states = copies[FIRST_CYCLE:]
-    decisions = bits[FIRST_CYCLE:]
-    if len(states) < 12 or decisions[:-1].min() == decisions[:-1].max():
-        raise ValueError("too few cycles or no DAC activity to fit the leak")
-    design = np.column_stack([states[:-1], decisions[:-1], np.ones(len(states) - 1)])
-    coefficients, *_ = np.linalg.lstsq(design, np.diff(states), rcond=None)
-    residual = np.diff(states) - design @ coefficients
-    return -100 * coefficients[0], float(np.sqrt(np.mean(residual ** 2)))
+def settling(normal, long2, long_run, timing, stretch):
+    """Error of copier a and of copier b in % of the step."""
+    cycles = RELEASE_CYCLE + 1
+    copy_normal = sample(normal, timing, 0.0, 0.0, cycles, 2)
+    copy_long2 = sample(long2, timing, 0.0, stretch, cycles, 2)
+    copy_long = sample(long_run, timing, stretch, stretch, cycles, 2)
+    step = copy_long[RELEASE_CYCLE] - copy_long[RELEASE_CYCLE - 1]
+    if abs(step) < 1e-7:
+        raise ValueError("the step moved the copy by less than 0.1 uA")
+    error_a = copy_long2[RELEASE_CYCLE] - copy_long[RELEASE_CYCLE]
+    error_b = copy_normal[RELEASE_CYCLE] - copy_long2[RELEASE_CYCLE]
+    return 100 * abs(error_a / step), 100 * abs(error_b / step)
 
 
-def leak(copies, bits):
-    return leak_fit(copies, bits)[0]
+def held_states(run, timing, cycles):
+    """The copy's fall below its reset value while copier b holds each sample."""
+    held = sample(run, timing, 0.0, 0.0, cycles, 1)
+    reset = held[RELEASE_CYCLE - 1]
+    return reset - held[RELEASE_CYCLE + 1:], np.arange(RELEASE_CYCLE, cycles - 1)
 
 
-def measure(folder, vdd):
+def drift(states, numbers):
+    """Drift a cycle and mean state, from cycles of the same pattern phase."""
+    keep = numbers >= FIRST_HELD
+    states, numbers = states[keep], numbers[keep]
+    if numbers[-1] - numbers[0] + 1 < LEAST_CYCLES:
+        raise ValueError(f"the leak fit spans {numbers[-1] - numbers[0] + 1} cycles, "
+                         f"fewer than {LEAST_CYCLES}")
+    slopes = [np.polyfit(numbers[parity::2], states[parity::2], 1)[0] for parity in (0, 1)]
+    return float(np.mean(slopes)), float(np.mean(states))
+
+
+def leak(plus, zero, minus, timing, cycles):
+    """Leak in % a cycle of the positive and the negative state."""
+    base_slope, base_state = drift(*held_states(zero, timing, cycles))
+    result = []
+    for run in (plus, minus):
+        slope, state = drift(*held_states(run, timing, cycles))
+        if abs(state - base_state) < 0.5e-6:
+            raise ValueError("a held state lies within 0.5 uA of the run near zero in the copy")
+        result.append(-100 * (slope - base_slope) / (state - base_state))
+    return result[0], result[1]
+
+
+def measure(folder):
     timing = np.loadtxt(os.path.join(folder, "int1_step_timing.txt"))
     stretch = float(np.loadtxt(os.path.join(folder, "int1_step_stretch.txt")))
     if timing.shape != (4,):
         raise ValueError("timing file needs period, phase, gap and first edge")
-    normal = sample_cycles(*read_run(os.path.join(folder, "int1_step_normal.txt")),
-                           timing, 0.0, vdd / 2)
-    long_run = sample_cycles(*read_run(os.path.join(folder, "int1_step_long.txt")),
-                             timing, stretch, vdd / 2)
-    settle, cycle = settling(normal, long_run)
-    leak_pct, residual = leak_fit(*normal)
-    return settle, leak_pct, cycle, residual
+    runs = {name: read_run(os.path.join(folder, f"int1_step_{name}.txt")) for name in RUNS}
+    period, _, _, first = timing
+    cycles = int((runs["zero"][0][-1] - first) // period)
+    settle_a, settle_b = settling(runs["normal"], runs["long2"], runs["long"], timing, stretch)
+    leak_plus, leak_minus = leak(runs["plus"], runs["zero"], runs["minus"], timing, cycles)
+    return settle_a, settle_b, leak_plus, leak_minus
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
     try:
-        settle, leak_pct, cycle, residual = measure(folder, vdd)
+        settle_a, settle_b, leak_plus, leak_minus = measure(folder)
     except (OSError, ValueError) as error:
         print(f"int1_step.py: {error}", file=sys.stderr)
         return 1
-    print(f"step_cycle = {cycle}")
-    print(f"settle_pct = {settle:.5f}")
-    # a negative fit is a gain above one, just as far from an ideal integrator
-    print(f"leak_pct = {abs(leak_pct):.5f}")
-    print(f"leak_sign = {np.sign(leak_pct):.0f}")
-    # what the fit leaves unexplained, in nA a cycle, to judge the leak by
-    print(f"leak_fit_rms_na = {residual * 1e9:.3f}")
+    print(f"settle_a_pct = {settle_a:.5f}")
+    print(f"settle_b_pct = {settle_b:.5f}")
+    print(f"settle_pct = {max(settle_a, settle_b):.5f}")
+    print(f"leak_plus_pct = {leak_plus:.5f}")
+    print(f"leak_minus_pct = {leak_minus:.5f}")
+    # a negative leak is a gain above one, just as far from an ideal integrator
+    print(f"leak_pct = {max(abs(leak_plus), abs(leak_minus)):.5f}")
     return 0
 
 

@@ -3,12 +3,14 @@
 *==============================================================================
 * The photocurrent steps from i0 through i1..i4 at t1..t4, each edge tedge
 * long. Unused steps keep their default times, which lie beyond any run.
+* A tone of peak ia at fa, starting at ta, adds to the steps.
 .subckt photodiode cathode anode i0=0 i1=0 i2=0 i3=0 i4=0
-+ t1=1 t2=2 t3=3 t4=4 tedge=200p
++ t1=1 t2=2 t3=3 t4=4 tedge=200p ia=0 fa=1 ta=0
 
 * photocurrent
 iph    cathode junction pwl(0 {i0} {t1} {i0} {t1+tedge} {i1} {t2} {i1} {t2+tedge} {i2}
 +                           {t3} {i2} {t3+tedge} {i3} {t4} {i3} {t4+tedge} {i4})
+itone  cathode junction sin(0 {ia} {fa} {ta})
 
 * junction, dark current, series resistance, pad
 * The dark current is a source of its own because a diode's saturation current

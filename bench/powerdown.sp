@@ -25,6 +25,9 @@ xseq  vddd 0 clk pd bit_d int_reset ready dout sequencer_cosim
 
 .control
 save i(vdda) i(vddd)
+
+* normal truncation tolerance, which the d_cosim device would force to 1
+set xtrtol=7
 tran 1n 2u
 * averaged over the last microsecond, after the start-up transient of the run
 meas tran ia avg i(vdda) from=1u to=2u

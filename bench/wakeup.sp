@@ -35,9 +35,23 @@ rclk  clk_source  clk   50
 vpd   pd_source   0 pwl(0 {vddd} {release-edge/2} {vddd} {release+edge/2} 0)
 rpd   pd_source   pd    50
 
-* bit_d is high at counted edges 4, 5, 9, 10 and so on
-vbit  bit_source  0 pulse(0 {vddd} {register+3.5*period-edge/2} {edge} {edge}
-+                         {2*period-edge} {5*period})
+* bit_d holds 1 0 1 0 1 1 0 1 1 0 0 1 0 1 1 0 on counted edges 44 to 59.
+* A 1 on edge 48 puts any early output into the discarded window, and a 1 on
+* edge 49 makes a late one miss, so a kept output one edge off either way
+* fails first_kept_ok.
+vbit  bit_source  0 pwl(0 0
++ {register+43.5*period-edge/2} 0 {register+43.5*period+edge/2} {vddd}
++ {register+44.5*period-edge/2} {vddd} {register+44.5*period+edge/2} 0
++ {register+45.5*period-edge/2} 0 {register+45.5*period+edge/2} {vddd}
++ {register+46.5*period-edge/2} {vddd} {register+46.5*period+edge/2} 0
++ {register+47.5*period-edge/2} 0 {register+47.5*period+edge/2} {vddd}
++ {register+49.5*period-edge/2} {vddd} {register+49.5*period+edge/2} 0
++ {register+50.5*period-edge/2} 0 {register+50.5*period+edge/2} {vddd}
++ {register+52.5*period-edge/2} {vddd} {register+52.5*period+edge/2} 0
++ {register+54.5*period-edge/2} 0 {register+54.5*period+edge/2} {vddd}
++ {register+55.5*period-edge/2} {vddd} {register+55.5*period+edge/2} 0
++ {register+56.5*period-edge/2} 0 {register+56.5*period+edge/2} {vddd}
++ {register+58.5*period-edge/2} {vddd} {register+58.5*period+edge/2} 0)
 rbit  bit_source  bit_d 50
 
 *------------------------------------------------------------------------------
@@ -51,6 +65,9 @@ cw_dout  dout      vss 20f ; est. wire
 
 .control
 save v(clk) v(pd) v(bit_d) v(int_reset) v(ready) v(dout)
+
+* normal truncation tolerance, which the d_cosim device would force to 1
+set xtrtol=7
 tran 0.1n $&stop_time
 
 * release and ready
@@ -58,6 +75,7 @@ meas tran t_release when v(pd)=threshold fall=1
 meas tran t_ready   when v(ready)=threshold rise=1
 meas tran t_cleared when v(int_reset)=threshold fall=1 td=t_release
 let ready_us = (t_ready - t_release)*1e6
+let ready_late_ns = 1e9*(t_ready - t_release - 49*period)
 
 * clock edges while int_reset is high
 let points      = length(time)
@@ -83,9 +101,17 @@ while k < 59
 end
 let discarded     = (time gt t_release) * (time lt register + 49*period)
 let early_high    = vecmax(v(dout)*discarded) gt threshold
-let first_kept_ok = (matches eq 10) * (1 - early_high)
+
+* ready low half a period after edge 48 and high half a period after edge 49
+let before_49     = register + 48.5*period
+let after_49      = register + 49.5*period
+meas tran ready_48 find v(ready) at=$&before_49
+meas tran ready_49 find v(ready) at=$&after_49
+let ready_ok      = (ready_48 lt threshold) * (ready_49 gt threshold)
+let first_kept_ok = (matches eq 10) * (1 - early_high) * ready_ok
 
 echo "ready_us = $&ready_us"
+echo "ready_late_ns = $&ready_late_ns"
 echo "reset_edges = $&reset_edges"
 echo "first_kept_ok = $&first_kept_ok"
 .endc

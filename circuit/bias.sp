@@ -19,8 +19,11 @@ cw_vbp vbp  vss  30f                                   ; est. wire
 *------------------------------------------------------------------------------
 * Start-up
 *------------------------------------------------------------------------------
-xpsn   sense vbp  vdda vdda sg13_hv_pmos w=1u   l=4u   ; 1.2 uA up
-xnsn   sense vbn  vss  vss  sg13_hv_nmos w=2u   l=1u   ; 0.1 uA down, so sense rises once the P side carries a tenth of the kick
+* The leaker pulls sense low whatever state the core is in, so the kick
+* fires after a supply ramp or dip with pd low as well as after power-down.
+* Once the core runs, xpsn outruns the leaker three times and the kick stops.
+xpsn   sense vbp  vdda vdda sg13_hv_pmos w=4u   l=4u   ; 5 uA up, 4.3 uA at ss_cold
+xnlk   sense pd_b vss  vss  sg13_hv_nmos w=0.45u l=100u ; 1.3 to 1.6 uA down, off in power-down
 xpkk   kick  sense vdda vdda sg13_hv_pmos w=1u   l=4u
 xpkg   vbc   pd_a kick vdda sg13_hv_pmos w=1u   l=1u
 
@@ -78,7 +81,7 @@ xninv  pd_b pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 xpdp   vbp  pd_b vdda vdda sg13_hv_pmos w=1u   l=0.45u
 xpdn   vbn  pd_a vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xpdl   vbc  pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
-xpds   sense pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u ; arms the start-up
+xpds   sense pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u ; holds the start-up armed
 xpdc   vcas pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 xpdm   vgm  pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 .ends bias

@@ -74,11 +74,22 @@ xr3n   rs_b  rs     vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 xpbp   pd_b  pd_a   vdda vdda sg13_hv_pmos w=1u   l=0.45u
 xpbn   pd_b  pd_a   vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 
-* rst_b = nor(rst_a, pd_a)
+* Reset of the output latch, held until phi2 rises after the release of
+* rst_a. rst_a falls with phi1, just before phi2 rises, so a 1 left in the
+* tracking latch would otherwise have under a nanosecond to set the latch.
+* rst_b = not(rst_a or pd_a or (rst_h and phi2_h)), rst_h = not(rst_b)
+xhcp   phi2_h phi2  vdda vdda sg13_hv_pmos w=1u   l=0.45u   ; own inverter, keeps load off phi2_b and the decision
+xhcn   phi2_h phi2  vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 xs1p   sm    rst_a  vdda vdda sg13_hv_pmos w=1u   l=0.45u
-xs2p   rst_b pd_a   sm   vdda sg13_hv_pmos w=1u   l=0.45u
+xs2p   sn    pd_a   sm   vdda sg13_hv_pmos w=1u   l=0.45u
+xs3p   rst_b rst_h  sn   vdda sg13_hv_pmos w=1u   l=0.45u
+xs4p   rst_b phi2_h sn   vdda sg13_hv_pmos w=1u   l=0.45u
 xs1n   rst_b rst_a  vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 xs2n   rst_b pd_a   vss  vss  sg13_hv_nmos w=0.5u l=0.45u
+xs3n   rst_b rst_h  sh   vss  sg13_hv_nmos w=0.5u l=0.45u
+xs4n   sh    phi2_h vss  vss  sg13_hv_nmos w=0.5u l=0.45u
+xhp    rst_h rst_b  vdda vdda sg13_hv_pmos w=1u   l=0.45u
+xhn    rst_h rst_b  vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 
 *------------------------------------------------------------------------------
 * Tracking latch, open while phi2 is high

@@ -50,7 +50,7 @@ xrc    vdda sc   vss  rppd w=0.55u l=58u
 xpvc   vcn  ib   svc  vdda sg13_hv_pmos w=1.33u l=1u
 xrvc   vdda svc  vss  rppd w=0.5u l=58u
 xmvr   vcn  vcn  vx   vss  sg13_hv_nmos w=10u l=1u     ; conveyor replica at its density
-xmvx   vx   vx   vss  vss  sg13_hv_nmos w=2u l=2u      ; sets x near 1.0 V
+xmvx   vx   vx   vss  vss  sg13_hv_nmos w=3.5u l=2u    ; x near 0.94 V, keeps the conveyor 0.19 V out of triode at 47.5 uA
 
 * dump node, a copier that always samples
 xpdj   dump ib   sdj  vdda sg13_hv_pmos w=8u l=1u
@@ -58,7 +58,7 @@ xrdj   vdda sdj  vss  rppd w=3u l=58u
 xpdc   yd   ib   sdc  vdda sg13_hv_pmos w=2.67u l=1u
 xrdc   vdda sdc  vss  rppd w=1u l=58u
 xmdc   yd   vcn  dump vss  sg13_hv_nmos w=20u l=1u
-xmd    dump yd   vss  vss  sg13_hv_nmos w=4u l=2u
+xmd    dump yd   vss  vss  sg13_hv_nmos w=8u l=2u      ; takes 76 to 114 uA, the whole of phi2's inputs
 xcd    yd   vss  cap_cmim w=16u l=16u
 
 * power-down clamps
@@ -81,9 +81,4 @@ xi2    p1_d p1_b  vdda vss hv_inv
 xi3    p1_e p1_d  vdda vss hv_inv                      ; delays steering past the memory switch
 xor3   st   p1_e  rst_a vdda vss hv_nor2
 xis    st_b st    vdda vss hv_inv
-
-* estimated wire loads
-cw_x   x    vss 40f
-cw_y   y    vss 15f
-cw_in  in   vss 20f
 .ends integrator1

@@ -21,7 +21,7 @@ xrjb   vdda sjb  vss  rppd w=1.5u l=58u
 * conveyor and its 10 uA source
 xpcv   y    ib   scv  vdda sg13_hv_pmos w=1.33u l=1u
 xrcv   vdda scv  vss  rppd w=0.5u l=58u
-xmcv   y    vcn  x    vss  sg13_hv_nmos w=10u l=1u
+xmcv   y    vcn  x    vss  sg13_hv_nmos w=40u l=1u     ; near weak inversion, low saturation voltage at 16 uA
 
 * memory transistors and storage
 xma    x    ga   vss  vss  sg13_hv_nmos w=2u l=2u
@@ -47,8 +47,8 @@ xrc    vdda sc   vss  rppd w=0.875u l=58u
 * conveyor gate
 xpvc   vcn  ib   svc  vdda sg13_hv_pmos w=1.33u l=1u
 xrvc   vdda svc  vss  rppd w=0.5u l=58u
-xmvr   vcn  vcn  vx   vss  sg13_hv_nmos w=10u l=1u
-xmvx   vx   vx   vss  vss  sg13_hv_nmos w=2u l=2u
+xmvr   vcn  vcn  vx   vss  sg13_hv_nmos w=40u l=1u     ; conveyor replica at its density
+xmvx   vx   vx   vss  vss  sg13_hv_nmos w=3.5u l=2u    ; x near 0.94 V, below the memory's gate at 16 uA
 
 * power-down clamps
 xnpx   x    pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u   ; x has only off devices in power-down

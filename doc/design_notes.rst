@@ -30,14 +30,17 @@ transistor also carries half of the conveyor's bias, so it runs at 70 uA
 (35 uA). The memory sizes and the settling time constant are set for that
 current.
 
-1.2 Virtual ground at 1.0 V
----------------------------
+1.2 Virtual ground near 0.94 V
+------------------------------
 
 The conveyor's gate comes from a replica stack (``xmvr`` on ``xmvx``), which
-puts x near 1.0 V at every corner. The input stage's mirror outputs, the DAC
-outputs and the first integrator's output copy all meet the integrators at
-that level, so every source into a summing node keeps at least 0.3 V of
-headroom above its saturation voltage at ss_cold.
+puts x near 0.94 V at tt (0.98 V at ss_cold, 0.90 V at ff_hot). The level is
+a compromise between the conveyor, whose drain is the sampling memory's gate
+and which needs the memory's lowest gate voltage to stay above x by its
+saturation voltage, and the holding memory, whose drain is x and which needs
+x above its own saturation voltage at the top of its range. Section 2.16
+gives both margins. The input stage's mirror outputs, the DAC outputs and
+the first integrator's output copy all meet the integrators at that level.
 
 2 Failures met and their fixes
 ==============================
@@ -136,21 +139,25 @@ value from time 0. The bench now ramps VDDA from zero, holds pd high until
 200 ns and starts the phases 0.3 us after the release of pd, as a wake-up
 does.
 
-2.9 The reference does not start on a supply ramp with pd low
+2.9 The reference did not start on a supply ramp with pd low
 -------------------------------------------------------------
 
 With VDDA ramped from zero and pd held low throughout, the first trial of
 the bench in 2.8 read no current in the first integrator: the reference had
-not started. Its start-up leg is armed in power-down, where pd_a pulls the
-sense node low; with pd low during the ramp, the sense node follows VDDA up
-through the junction and gate capacitance of ``xpsn`` and ``xpkk``, so the
-kick device never turns on. The interface therefore requires pd to be high
-while VDDA comes up, which is also the state in which the IP spends its time
-between samples; the README states the rule, and every bench follows it.
-Start-up from a supply ramp with pd low is not built.
+not started. Its start-up leg was armed only in power-down, where pd_a
+pulled the sense node low. With pd low during the ramp, the sense node
+followed VDDA up through the junction and gate capacitance of ``xpsn`` and
+``xpkk``, so the kick device never turned on. The same held when VDDA rose
+before VDDD (the pd shifter's latch then settles at random) and after a VDDA
+dip while converting. Section 2.17 gives the fix, so the interface no longer
+constrains the power sequence.
 
-2.10 The first integrator's leak at ss_cold (unmet)
----------------------------------------------------
+2.10 The first integrator's leak at ss_cold
+-------------------------------------------
+
+This section records the first cut's three attempts. Section 2.16 found the
+cause, and section 2.18 gives the figures of the direct measurement.
+
 
 ``int1_step`` at ss_cold reads a leak above the specification's 0.5% a
 cycle; tt and ff_hot meet it. Three attempts are recorded, all on the
@@ -175,8 +182,6 @@ since its reference run stretches only phi1, therefore accounts for about
 a quarter of the leak at ss_cold and more than half at tt; the rest at
 ss_cold is static, and its cause is not yet found. The output conductance
 of the memory and the conveyor's gain at -40 C are the next suspects.
-
-The row stays in ``signoff/pending`` with its figure.
 
 2.11 Run time of the whole-circuit bench
 ----------------------------------------
@@ -216,6 +221,214 @@ writes p2 with the bit, and the sign-off run reads 0.69 ns at tt.
 VDDD alone and never uses the corner's VDDA. The bench now carries two
 project rows (``reset_cycles`` and ``first_kept_output``) whose reason says
 so, which also puts its figures under judgement.
+
+2.15 Truncation tolerance of the whole-circuit decks
+----------------------------------------------------
+
+Whenever a deck holds an XSPICE device, ngspice forces trtol to 1 on the
+whole circuit, which made ``convert`` the longest run of the sign-off.
+``set xtrtol`` in the control block sets the value used instead. Full-length
+runs of the first cut's ``convert`` deck at 6 uA were repeated on the first
+cut's netlists (``signoff sim`` at one corner, each on its own core with up
+to nine other runs sharing the machine), against the figures of the same deck
+with trtol forced to 1 in the sign-off run of the first cut:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Deck
+     - ones, tt
+     - ones, ss_cold
+     - ready_us
+     - bias_error_pct, tt / ss_cold
+     - decide_max_ns, tt / ss_cold
+     - time, tt / ss_cold (min)
+   * - trtol 1 (first cut)
+     - 86
+     - 97
+     - 2.3931
+     - 3.4e-5 / 2.9e-4
+     - 0.688 / 0.755
+     - 41.9 / 71.3
+   * - xtrtol 7
+     - 86
+     - 97
+     - 2.3931
+     - 3.38e-5 / 2.55e-4
+     - 0.689 / 0.755
+     - 22.7 / 38.2
+   * - xtrtol 20
+     - stopped
+     - 97
+     - 2.3931
+     - - / 2.55e-4
+     - - / 0.756
+     - - / 43.5
+   * - xtrtol 50
+     - stopped
+     - not run to its end
+     - -
+     - -
+     - -
+     - -
+
+With xtrtol 20 and 50 the runs at 6 and 10 uA at tt stopped with "timestep
+too small" in the photodiode model's junction (``d.xpd.dj``) at 2.3 to 13 us,
+while the same decks at 1 and 19 uA finished (xtrtol 50 at 1 uA: 36 ones,
+error 0.078 %, as with trtol 1). The photodiode's 20 ohm series resistance
+against 1 pF of pad is a 20 ps time constant, which a loose truncation
+tolerance does not follow. The decks therefore use xtrtol 7, the tolerance
+of every deck without XSPICE devices, and its figures above agree with the
+first cut's in every digit but the last of the bias error. The bias error
+figures of the first cut read the DAC sink alone; section 3 gives the times
+in the sign-off run. ``convert`` still takes more than the 20 minutes of
+one thread at ss_cold that the plan allows it.
+
+2.16 Conveyor headroom
+----------------------
+
+The first cut's conveyor in the first integrator was suspected to leave
+saturation at ss_cold. A confirming run held each integrator alone in phi1
+(bias from the real reference, the copy's drain at 1.0 V), latched copier b
+at 70, 47.5 or 92.5 uA by a fall of phi2, and ramped the summing-node current
+by 50 uA over 1 us. The memory currents were read from the devices, and the
+leak a transfer is dI_b/dI_a. On the first cut's netlists the first
+integrator's conveyor kept 0.077 V (tt), 0.115 V (ss_cold) and 0.054 V
+(ff_hot) above its saturation voltage at 47.5 uA, and its leak a transfer was
+at most 0.08 %. The hypothesis of a collapsing conveyor in the first
+integrator was therefore refuted. The second integrator's conveyor, however,
+fell 0.036 V (tt) and 0.053 V (ff_hot) below saturation at 16 uA, with a
+leak a transfer of 0.4 to 3.8 %, and x2 moved by 13 to 25 mV over the
+second integrator's range. The first cut's ``int1_step`` read the first
+integrator through its copy, whose drain sits on x2, and fitted the leak to
+closed-loop decisions, so x2's movement and copier b's unsettled tail were
+both read as leak.
+
+The fix lowers x in both integrators through the replica (``xmvx`` 3.5/2 um,
+from 2/2 um), widens the second integrator's conveyor and its replica four
+times (40/1 um, near weak inversion), and doubles the dump copier's memory
+(8/2 um) for the 76 to 114 uA that it carries at tt in phi2. The margins
+below are V_DS less the saturation voltage that the device model reports,
+from a DC sweep with both copiers sampling, at the ends of each memory's
+range (``signoff``'s headers at each corner, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 16 16 16
+
+   * - Device
+     - Worst state
+     - tt (V)
+     - ss_cold (V)
+     - ff_hot (V)
+   * - INT1 conveyor
+     - memory at 47.5 uA
+     - 0.189
+     - 0.206
+     - 0.186
+   * - INT1 holding memory
+     - 92.5 uA
+     - 0.266
+     - 0.386
+     - 0.169
+   * - INT2 conveyor
+     - memory at 16 uA
+     - 0.109
+     - 0.132
+     - 0.120
+   * - INT2 memory
+     - 54 uA
+     - 0.215
+     - 0.348
+     - 0.106
+   * - dump conveyor
+     - memory at 76 uA
+     - 0.117
+     - 0.145
+     - 0.080
+   * - dump memory
+     - 114 uA (136 uA at ff_hot)
+     - 0.394
+     - 0.482
+     - 0.268
+
+The states are those of the plan at the typical reference, and they scale
+with the reference at the other corners, so the table is conservative at
+ss_cold and optimistic at ff_hot by up to 19 % of the swing. The first
+integrator's leak a transfer with the new sizes is at most 0.06 % at tt and
+0.025 % at ss_cold, and the second's at most 0.10 % at tt and 0.04 % at
+ss_cold within its range. ``int1_loop`` and ``int2_loop`` read an overshoot
+of at most 0.001 % and 0.25 % at the three corners (``signoff sim``).
+
+2.17 Start-up from any state
+----------------------------
+
+A leaker (``xnlk``, 0.45/100 um, its gate on pd_b) now pulls the start-up
+sense node low whenever the IP is not powered down, whatever the core does,
+so the kick fires from the zero-current state after a ramp or a dip. It
+draws 1.3 to 1.6 uA while the core runs, and nothing in power-down, where
+``xpds`` holds the sense node low as before. ``xpsn`` now copies the whole
+5 uA of its branch (4/4 um, from 1/4 um), so the running core outruns the
+leaker at least 2.7 times at ss_cold and the kick stops. ``xnsn``, which
+copied the core's own current down, is gone. The ``startup`` bench runs the
+analog top from three states, and the project row ``startup_any_state``
+judges every bias output 1.5 us after the supplies are back. With the first
+cut's reference the same bench at tt (``signoff sim``, first integrator
+extracted, other blocks schematic) left every bias output at zero in the
+ramp case, while the pd case and the dip to 1.5 V recovered, since the core
+kept running through that dip. With the leaker the worst error 1.5 us after
+the supplies are back is 0.0089 % at tt and 0.0040 % at ff_hot, both in the
+dip case.
+
+2.18 The first integrator's leak, measured directly and extracted
+------------------------------------------------------------------
+
+``int1_step`` now reads the leak from held states (section 2.16 and the
+review table, F6). On the schematic at tt (``signoff sim --schematic``) it
+reads -0.141 % and -0.134 % a cycle for the states near +15 and -15 uA, a
+gain slightly above one, within the specification's 0.5 %, with a settling
+error of 0.0046 %. An earlier form of the bench that read the memory
+currents themselves gave -0.111 % and -0.100 % on the same netlists, so the
+copy reads the state faithfully.
+
+With the first integrator extracted from its layout, the same bench reads
+0.553 % at tt and 0.827 % at ff_hot (LEAK_SS), the same for both signs, so
+the loss is linear in the state and comes from the layout. The extracted
+netlist couples each storage gate to the other copier's gate and to y (ga to
+gb 0.42 fF, gb to y 0.41 fF, ga to y 0.29 fF) against 0.38 pF of storage.
+While one copier samples, its gate and y move with the state, and the
+coupled charge shifts the held gate, so each transfer loses about the
+coupling ratio. Two transfers of 0.2 % make 0.4 % a cycle, which with the
+schematic's -0.14 % accounts for the measured figure. The fix is in the
+layout: storage gates routed apart from each other and from y, with a vss
+shield between them, or a coupling that the two transfers cancel. It is not
+made yet, so ``int1_leak`` stands in ``signoff/pending`` with these figures.
+The settling error stays below 0.03 % at every corner.
+
+2.19 Top of the span at the slow corner (unmet)
+-----------------------------------------------
+
+The DAC's levels follow the reference, so at ss_cold, where the reference
+reads 8.53 uA (``bias_startup``), the DAC's top level is about 19.2 uA and a
+20 uA input cannot be balanced. Holding 20 uA within 95 % of the loop's range
+needs (20 + 2.5 r) / (25 r) <= 0.95, a reference at least 0.941 of nominal.
+The project row ``span_top`` runs ``convert`` at 20 uA at every corner; its
+figures are those of the sign-off run (section 3). The specification allows
+no trim and the span is never narrowed, so three references were weighed:
+
+1. The present weak-inversion beta-multiplier on rsil, I = n U_T ln K / R,
+   whose +3100 ppm/K cancels the PTAT slope: -14.7 % at ss_cold and +18.9 %
+   at ff_hot (``bias_startup``, schematic), set by rsil's sheet spread of
+   +-14 %.
+2. The same core on rppd (analysis, not simulated): its sheet spread is
+   +-10 %, still beyond 5.9 %, and its +170 ppm/K leaves the PTAT slope
+   uncancelled, about -21 % at -40 C.
+3. A switched-capacitor resistor, 1/(f C), on a MIM capacitor (analysis,
+   not simulated): the capacitor spreads by +-10 %, again beyond 5.9 %.
+
+No element of the kit spreads by less than 10 %, so the row stays listed in
+``signoff/pending`` with its figure.
 
 3 Run time of each bench
 ========================

@@ -162,3 +162,128 @@ Each was checked with the shortest simulation that shows it.
      - ``input_stability`` (``input_loop``): 7.44%, 4.12% and 9.15% at
        tt, ss_cold and ff_hot on the schematic, the step to 20 uA setting
        the figure at tt and ff_hot.
+
+3 Review of the first cut
+=========================
+
+The first cut was reviewed block by block, and its sign-off was rerun on a
+clean clone (*Review of the first cut*, section 2 for F1 to F8, section 3
+for F9 to F14). Each finding was fixed at its cause, and no limit was eased.
+The table gives the failing case, its severity, the fix and the run or row
+that covers it. Figures name their run. Unless an entry says otherwise they
+come from the schematic netlists with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The sign-off took 76 minutes on 8 cores and ``convert`` 71 minutes at
+       ss_cold, because the d_cosim sequencer makes ngspice force trtol to 1
+       on the whole circuit.
+     - High
+     - ``set xtrtol=7`` in every deck with an XSPICE device (``convert``,
+       ``powerdown``, ``wakeup``), which restores the truncation tolerance of
+       every other deck. Looser values were tried and stopped in the
+       photodiode's junction (design notes, section 2.15).
+     - Design notes, sections 2.15 and 3: full-length runs of the old and
+       the new deck, and the bench times of the sign-off run.
+   * - F2
+     - The reference's start-up is armed only by pd_a, so a VDDA ramp with
+       pd low, or VDDA rising before VDDD, leaves it off for good.
+     - High
+     - A leaker (``xnlk``, 0.45/100 um, gate pd_b) pulls the start-up sense
+       node low whatever state the core is in, and is off in power-down. The
+       sense pull-up was made four times stronger, so the running core still
+       turns the kick off. The README's power-sequence rule is withdrawn.
+     - Project row ``startup_any_state`` (``startup``), every corner.
+   * - F3
+     - ``bias_error_pct`` read one branch, the DAC sink.
+     - Medium
+     - ``convert`` takes the worst of the five sinks and of both
+       integrators' copier sources, each averaged over one period.
+     - ``bias_startup`` (``convert``), every corner.
+   * - F4
+     - ``input_loop`` loaded the input stage with stand-in diodes on an
+       ideal 60 uA source.
+     - Medium
+     - FIX_F4
+     - ``input_stability`` (``input_loop``), every corner.
+   * - F5
+     - ``shifters`` had no row, so the sign-off never ran it.
+     - Low
+     - FIX_F5
+     - COVER_F5
+   * - F6
+     - The leak was fitted from closed-loop decisions, the fit moved with the
+       stimulus, and a 0101 limit cycle broke it.
+     - High
+     - ``int1_step`` now measures the leak directly: the memory currents of a
+       state held near +15, 0 and -15 uA under a DAC pattern whose mean
+       cancels the input (the light is set to the reference current), over
+       43 cycles. The run near zero gives the drift, and the worse sign is
+       reported. Its tests use synthetic states of known leak of each sign.
+     - ``int1_leak`` (``int1_step``), every corner.
+   * - F7
+     - The first integrator's conveyor was suspected to leave saturation at
+       ss_cold, raising the leak.
+     - High
+     - Measured first (design notes, section 2.16): at ss_cold the conveyor
+       kept 0.115 V above its saturation voltage at 47 uA, and the leak per
+       transfer was at most 0.08 %, so the 0.888 % came from elsewhere
+       (F6, F8, F11). x was still lowered to about 0.94 V by the replica
+       (``xmvx`` 3.5/2 um), which leaves at least 0.19 V on the conveyor and
+       0.17 V on the holding memory at 92.5 uA at ff_hot.
+     - ``int1_leak`` (``int1_step``); the margins of section 2.16.
+   * - F8
+     - The settled reference run stretched phi1 only, so copier b's
+       settling error cancelled out of ``settle_pct``.
+     - Medium
+     - The reference run stretches both phases, each copier's error is the
+       unsettled current into x at the end of its own phase, and the worse
+       copier is reported.
+     - ``int1_settling`` (``int1_step``), every corner.
+   * - F9
+     - The comparator's output latch may not load its decision at the
+       release of reset.
+     - Low
+     - FIX_F9
+     - Project row ``latch_loads`` (``comparator_reset``), every corner.
+   * - F10
+     - The sequencer's release of pd against the next clk edge can break
+       the flip-flops' recovery time.
+     - Low
+     - An interface window from the recovery time to one period, checked at
+       both ends by the logic bench.
+     - Not yet built: the logic bench stands in ``signoff/pending``.
+   * - F11
+     - The second integrator's conveyor leaves saturation inside the span,
+       so x2 follows the state and with it the first integrator's copy.
+     - High
+     - Confirmed at 16 uA: 0.036 V below saturation at tt and 0.053 V at
+       ff_hot, with 0.4 to 3.8 % of leak a transfer. The conveyor and its
+       replica are four times wider (40/1 um, near weak inversion) and x2 is
+       lowered by the replica (``xmvx`` 3.5/2 um). The dump copier's memory
+       is twice as wide (8/2 um) for its 76 to 114 uA.
+     - ``int2_stability`` (``int2_loop``); the margins of section 2.16.
+   * - F12
+     - A VDDA dip while converting leaves the reference dead while ready
+       stays high.
+     - High
+     - The leaker of F2 rearms the start-up after the dip.
+     - ``startup_any_state`` (``startup``), dip case.
+   * - F13
+     - The wake-up rows could not see ready one edge early.
+     - Medium
+     - FIX_F13
+     - COVER_F13
+   * - F14
+     - ``decision`` and ``offset`` used ideal loads and drivers.
+     - Medium
+     - FIX_F14
+     - ``decision_time`` (``decision``) and ``offset`` (``offset``).

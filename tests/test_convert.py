@@ -62,6 +62,7 @@ def test_exact_code(run_folder, capsys):
     assert convert.main() == 0
     result = figures(capsys)
     assert result["ones"] == 87
+    assert result["ones_fraction"] == pytest.approx(87 / 256, abs=1e-5)
     assert result["decoded_ua"] == pytest.approx(25 * 87 / 256 - 2.5, abs=1e-4)
     assert result["error_pct"] == pytest.approx(100 * abs(25 * 87 / 256 - 2.5 - 6) / 20, abs=1e-4)
 

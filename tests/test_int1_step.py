@@ -4,100 +4,138 @@
 import numpy as np
 import pytest
 
-from conftest import load_bench_script, staircase, write_columns
+from conftest import load_bench_script
 
 step = load_bench_script("int1_step")
 
 PERIOD, PHASE, GAP, FIRST, STRETCH = 48.83e-9, 23.4e-9, 1e-9, 10e-9, 93.6e-9
+BIAS = 70e-6
 C1 = 0.1574
+CYCLES = 50
 
 
-def integrate(leak, bits, inputs=(22.5e-6, -2.5e-6), error_at=None, error=0.0):
-    state, states = 0.0, []
-    for n, bit in enumerate(bits):
-        states.append(C1 * state - 0.8e-6)
-        state = (1 - leak) * state + (inputs[0] if bit else inputs[1])
-        if n == error_at:
-            state += error
-    return np.array(states)
+def copy_wave(values, stretch1, stretch2, points=60):
+    """Copy current that holds values[n] from phi2 of cycle n, when copier b
+    samples, to phi2 of the next cycle."""
+    period = PERIOD + stretch1 + stretch2
+    time = np.linspace(0, FIRST + len(values) * period, points * len(values))
+    cycle = np.clip(np.floor((time - FIRST) / period).astype(int), 0, len(values) - 1)
+    into = time - FIRST - cycle * period
+    index = np.where(into >= PHASE + stretch1 + GAP, cycle, cycle - 1).clip(0)
+    return time, np.asarray(values)[index]
 
 
-def pattern(count, ones=(8, 18, 28, 38)):
-    return np.array([1 if n in ones else 0 for n in range(count)])
+def write_run(folder, name, values, stretch1=0.0, stretch2=0.0):
+    np.savetxt(folder / f"int1_step_{name}.txt",
+               np.column_stack(copy_wave(values, stretch1, stretch2)))
 
 
-def write_run(folder, name, copies, bits, stretch):
-    period = PERIOD + stretch
-    # copy changes at phi1's start, bit just before it
-    time, copy = staircase(period, FIRST, copies, 0.0)
-    _, level = staircase(period, FIRST, 3.3 * bits, -0.8e-9)
-    write_columns(folder / name, time, copy, level)
+def step_runs(folder, error_a=0.0, error_b=0.0):
+    """The copy of copier b after a 25 uA step into copier a at the release
+    cycle: C1 x -25 uA when settled, plus copier a's error with phi2
+    stretched, plus both errors with normal phases."""
+    cycles = step.RELEASE_CYCLE + 2
+    settled = np.full(cycles, C1 * BIAS)
+    settled[step.RELEASE_CYCLE:] -= C1 * 25e-6
+    long2 = settled.copy()
+    long2[step.RELEASE_CYCLE:] += C1 * error_a
+    normal = long2.copy()
+    normal[step.RELEASE_CYCLE:] += C1 * error_b
+    write_run(folder, "normal", normal)
+    write_run(folder, "long2", long2, 0.0, STRETCH)
+    write_run(folder, "long", settled, STRETCH, STRETCH)
 
 
-def prepare(folder, normal_error=0.0, leak=0.003, bits=None):
-    bits = pattern(40) if bits is None else bits
-    write_run(folder, "int1_step_normal.txt",
-              integrate(leak, bits, error_at=8, error=normal_error), bits, 0.0)
-    write_run(folder, "int1_step_long.txt", integrate(leak, bits[:20]), bits[:20], STRETCH)
+def held_run(folder, name, state, leak, delta):
+    """The copy of copier b, which holds BIAS - state; the state moves by
+    +-6.25 uA a cycle about its level and loses leak * level a cycle, plus
+    delta."""
+    copy = np.full(CYCLES, C1 * BIAS)
+    level = state
+    for n in range(step.RELEASE_CYCLE, CYCLES):
+        swing = 6.25e-6 if (n - step.RELEASE_CYCLE) % 2 == 0 else -6.25e-6
+        level = level - leak * level + delta
+        copy[n] = C1 * (BIAS - (level + swing))
+    write_run(folder, name, copy)
+
+
+def prepare(folder, leak_plus=0.003, leak_minus=0.003, delta=2e-9, error_a=0.0, error_b=0.0):
+    step_runs(folder, error_a, error_b)
+    held_run(folder, "plus", 15e-6, leak_plus, delta)
+    held_run(folder, "zero", 0.0, 0.0, delta)
+    held_run(folder, "minus", -15e-6, leak_minus, delta)
     np.savetxt(folder / "int1_step_timing.txt", [[PERIOD, PHASE, GAP, FIRST]])
     np.savetxt(folder / "int1_step_stretch.txt", [STRETCH])
 
 
-def test_known_settling_error(run_folder):
-    prepare(run_folder, normal_error=-0.2e-2 * 22.5e-6, leak=0.0)
-    settle, _, cycle, _ = step.measure(run_folder, 3.3)
-    assert cycle == 8
-    assert settle == pytest.approx(0.2, rel=1e-3)
+def test_known_settling_errors(run_folder):
+    prepare(run_folder, error_a=-0.2e-2 * 25e-6, error_b=0.05e-2 * 25e-6)
+    settle_a, settle_b, _, _ = step.measure(run_folder)
+    assert settle_a == pytest.approx(0.2, rel=1e-3)
+    assert settle_b == pytest.approx(0.05, rel=1e-3)
 
 
-def test_settling_sign_does_not_matter(run_folder):
-    prepare(run_folder, normal_error=+0.1e-2 * 22.5e-6, leak=0.0)
-    assert step.measure(run_folder, 3.3)[0] == pytest.approx(0.1, rel=1e-3)
+def test_worse_copier_in_both_orders(run_folder, capsys):
+    for error_a, error_b, worse in ((0.1e-2, 0.3e-2, 0.3), (0.3e-2, -0.1e-2, 0.3)):
+        prepare(run_folder, error_a=error_a * 25e-6, error_b=error_b * 25e-6)
+        assert step.main() == 0
+        out = capsys.readouterr().out
+        assert f"settle_pct = {worse:.5f}" in out
 
 
-def test_known_leak(run_folder):
-    for leak in (0.003, 0.006):
-        prepare(run_folder, leak=leak)
-        assert step.measure(run_folder, 3.3)[1] == pytest.approx(100 * leak, rel=1e-3)
+def test_known_leak_of_each_sign(run_folder):
+    prepare(run_folder, leak_plus=0.002, leak_minus=0.006)
+    _, _, leak_plus, leak_minus = step.measure(run_folder)
+    assert leak_plus == pytest.approx(0.2, rel=0.03)
+    assert leak_minus == pytest.approx(0.6, rel=0.03)
 
 
-def test_gain_reads_negative(run_folder):
-    prepare(run_folder, leak=-0.002)
-    assert step.measure(run_folder, 3.3)[1] == pytest.approx(-0.2, rel=1e-3)
+def test_worse_leak_in_both_orders(run_folder, capsys):
+    for plus, minus in ((0.002, 0.004), (0.004, 0.002)):
+        prepare(run_folder, leak_plus=plus, leak_minus=minus)
+        assert step.main() == 0
+        reported = float(capsys.readouterr().out.split("leak_pct = ")[1].split()[0])
+        assert reported == pytest.approx(0.4, rel=0.03)
+
+
+def test_drift_is_not_read_as_leak(run_folder):
+    prepare(run_folder, leak_plus=0.0, leak_minus=0.0, delta=40e-9)
+    _, _, leak_plus, leak_minus = step.measure(run_folder)
+    assert abs(leak_plus) < 0.01 and abs(leak_minus) < 0.01
+
+
+def test_gain_above_one_reads_negative(run_folder):
+    prepare(run_folder, leak_plus=-0.002, leak_minus=-0.002)
+    _, _, leak_plus, leak_minus = step.measure(run_folder)
+    assert leak_plus == pytest.approx(-0.2, rel=0.03)
+    assert leak_minus == pytest.approx(-0.2, rel=0.03)
 
 
 def test_no_step_fails(run_folder):
-    prepare(run_folder, bits=np.zeros(40, dtype=int))
+    prepare(run_folder)
+    write_run(run_folder, "long", np.full(5, C1 * BIAS), STRETCH, STRETCH)
     with pytest.raises(ValueError):
-        step.measure(run_folder, 3.3)
+        step.measure(run_folder)
 
 
 def test_truncated_run_fails(run_folder):
     prepare(run_folder)
-    lines = (run_folder / "int1_step_long.txt").read_text().splitlines()
-    (run_folder / "int1_step_long.txt").write_text("\n".join(lines[:50]) + "\n")
+    path = run_folder / "int1_step_minus.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
     with pytest.raises(ValueError):
-        step.measure(run_folder, 3.3)
+        step.measure(run_folder)
 
 
-def test_missing_file_fails(run_folder):
+def test_garbled_run_fails(run_folder):
     prepare(run_folder)
-    (run_folder / "int1_step_normal.txt").unlink()
-    assert step.main() == 1
+    path = run_folder / "int1_step_plus.txt"
+    path.write_text(path.read_text().replace("e-05", "e-0x", 3))
+    with pytest.raises(ValueError):
+        step.measure(run_folder)
 
 
-def test_garbled_file_fails(run_folder):
+def test_missing_run_fails(run_folder):
     prepare(run_folder)
-    (run_folder / "int1_step_timing.txt").write_text("48.83e-9 oops\n")
+    (run_folder / "int1_step_zero.txt").unlink()
     assert step.main() == 1
-
-
-def test_exact_leak_leaves_no_residual(run_folder):
-    prepare(run_folder, leak=0.004)
-    assert step.measure(run_folder, 3.3)[3] < 1e-12
-
-
-def test_unmodelled_error_shows_in_residual(run_folder):
-    # one cycle's error that no leak explains is left in the fit's residual
-    prepare(run_folder, normal_error=20e-9, leak=0.004)
-    assert step.measure(run_folder, 3.3)[3] > 1e-10

@@ -8,7 +8,7 @@ monitor samples and wakes into a known state, with ready raised 49 clock
 periods after the release of power-down.
 
 Each integrator is built from two current copiers that share one summing node,
-held at a virtual ground near 1.0 V by a grounded-gate conveyor. The input
+held at a virtual ground near 0.94 V by a grounded-gate conveyor. The input
 feeds the second integrator at half weight, which keeps its internal swing
 small. All analog circuits are hand-written SPICE on the kit's 3.3 V
 (sg13_hv) MOS devices, and the wake-up sequencer is synthesisable
@@ -51,9 +51,9 @@ have the pins listed in the following table.
 | dout      | sequencer | output    | VDDD   | 1-bit stream, 0 until ready                   |
 
 The chip registers pd on the free-running clock from which clk is gated, and
-the first clk edge must follow the fall of pd by at most one period. pd must
-be high while VDDA comes up: the reference's start-up is armed in power-down,
-and a supply ramp with pd low leaves the reference off. While pd
+the first clk edge must follow the fall of pd by at most one period. The
+supplies may come up in any order and with pd in either state: the reference
+starts from its zero-current state after any ramp or dip of VDDA. While pd
 is high the clock generator holds phi1, phi2 and clk low. The decoded input
 is 25 uA times the mean of dout, less 2.5 uA.
 
