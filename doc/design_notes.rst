@@ -507,3 +507,125 @@ takes 42 minutes at tt and 71 minutes at ss_cold, five to nine times the
 budget. The whole sign-off took 74 minutes. Section 2.11 gives what a
 looser tolerance would save; the bench keeps the project's reltol of 1e-4
 until a faster deck is shown to give the same figures.
+
+The table above is the first cut's. The sign-off run of the commit that
+closed the review of the first cut (``.ci/run`` on a clean clone, eight runs
+at a time on eight cores) gave the times below for the benches that it had
+finished when these notes were written, as wall times from each run's deck
+to its log. ``signoff run signoff/integrator1.toml`` (DRC, LVS, extraction,
+the copier-loop row at three corners and the planted fault) took about
+6 minutes before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Bench
+     - tt (min)
+     - ss_cold (min)
+     - ff_hot (min)
+     - Remark
+   * - int1_step
+     - 22.0
+     - over 11
+     - 21.2
+     - three leak runs of 50 cycles, two stretched step runs
+   * - input_loop
+     - 4.4
+     - 18.3
+     - 4.5
+     - real integrators as loads, four runs
+   * - int1_loop
+     - 1.6
+     - 7.7
+     - 1.5
+     - first integrator extracted
+   * - int2_loop
+     - 1.6
+     - 7.1
+     - 1.7
+     -
+   * - offset
+     - 2.7 a sample
+     - -
+     - -
+     - 30 samples
+
+Runs at ss_cold took four to five times as long as at tt in that run, which
+shared the machine with other simulations. ``convert`` took 22.7 minutes at
+tt and 38.2 minutes at ss_cold with xtrtol 7 in the runs of section 2.15,
+against the plan's 8 minutes; the whole sign-off's wall time is that of
+the run named above and is not yet recorded here.
+
+4 Crossings
+===========
+
+``make crossings`` runs the block benches at four corners outside the
+locked three, one run at a time through ``signoff sim bench/crossings.toml``:
+ss at -40 C and 3.0 V with typical
+passives (ss_cold_typ), ff at 85 C and 3.0 V (ff_hot_low), ss MOS with bcs
+passives at -40 C and 3.0 V (ss_cold_bcs), and ff MOS with wcs passives at
+85 C and 3.6 V (ff_hot_wcs). It ran once, on the schematic netlists as they stood just before the
+sign-off commit (the input stage's loads still those of the first cut's
+``input_loop``), and its figures against the rows are given below.
+``int1_step`` was not part of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row (bench)
+     - ss_cold_typ
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - reference_current, uA (``bias_startup``)
+     - 9.85
+     - 11.86 (out)
+     - 11.65
+     - 8.83
+   * - bias settling, us
+     - 0.25
+     - 0.33
+     - 0.26
+     - 0.24
+   * - input_stability, % (``input_loop``)
+     - 5.89
+     - 9.34
+     - 6.80
+     - 6.13
+   * - int1_stability, % (``int1_loop``)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - int2_stability, % (``int2_loop``)
+     - 0.26
+     - 0.81
+     - 1.19
+     - 0
+   * - decision_time, ns (``decision``)
+     - 1.61
+     - 1.41
+     - 1.60
+     - 1.22
+   * - powerdown_current, uA (``powerdown``)
+     - 0.0003
+     - 0.049
+     - 0.0003
+     - 0.061
+   * - shifter delay, ns (``shifters``)
+     - 0.84
+     - 0.68
+     - 0.84
+     - 0.53
+   * - shifter static current, nA
+     - 1.4
+     - 25.5
+     - 1.4
+     - 31.5
+
+Every block works at every crossing. The reference misses the plan's
+band of 8.6 to 11.8 uA at ff_hot_low (11.86 uA), as it does at ff_hot, and
+stays listed under ``reference_current``. input_stability at ff_hot_low
+(9.34 %) keeps less than the 20 % margin that the locked rows aim for.

@@ -212,13 +212,13 @@ come from the schematic netlists with estimated wire loads.
      - ``input_loop`` loaded the input stage with stand-in diodes on an
        ideal 60 uA source.
      - Medium
-     - FIX_F4
+     - The input stage is loaded by the real integrators, biased from the real reference and clocked through the phase gate. The step response is the difference of two runs that differ only by the 1 uA step, so clock feedthrough cancels; the loop gain and pole come from an AC analysis at the reset operating point, where both outputs run into the dump copier.
      - ``input_stability`` (``input_loop``), every corner.
    * - F5
      - ``shifters`` had no row, so the sign-off never ran it.
      - Low
-     - FIX_F5
-     - COVER_F5
+     - The shifters bench's figures get project rows at every corner: ``reset_retiming`` (rst_a falls at the next fall of phi1), ``shifter_delay`` (at most 5 ns, half of the 10.7 ns left before phi1 falls) and ``shifter_static_current`` (at most 100 nA, the level shifters' share of the power-down budget).
+     - ``reset_retiming``, ``shifter_delay`` and ``shifter_static_current`` (``shifters``).
    * - F6
      - The leak was fitted from closed-loop decisions, the fit moved with the
        stimulus, and a 0101 limit cycle broke it.
@@ -252,7 +252,7 @@ come from the schematic netlists with estimated wire loads.
      - The comparator's output latch may not load its decision at the
        release of reset.
      - Low
-     - FIX_F9
+     - The output latch's reset is held until phi2 rises after the release of rst_a (a set-reset hold on rst_b from its own phi2 inverter), so the first decision loads a latch that is already free.
      - Project row ``latch_loads`` (``comparator_reset``), every corner.
    * - F10
      - The sequencer's release of pd against the next clk edge can break
@@ -280,10 +280,10 @@ come from the schematic netlists with estimated wire loads.
    * - F13
      - The wake-up rows could not see ready one edge early.
      - Medium
-     - FIX_F13
-     - COVER_F13
+     - bit_d holds 1 0 1 0 1 1 0 1 1 0 0 1 0 1 1 0 on counted edges 44 to 59, so a kept output one edge early or late fails ``first_kept_output``, and the project row ``ready_edge`` holds ready within 49 periods plus or minus 1 ns.
+     - ``first_kept_output`` and ``ready_edge`` (``wakeup``).
    * - F14
      - ``decision`` and ``offset`` used ideal loads and drivers.
      - Medium
-     - FIX_F14
-     - ``decision_time`` (``decision``) and ``offset`` (``offset``).
+     - Not yet built. A deck with the real integrators, dump copier and second integrator's copy read a DAC settling time of 12.5 ns at tt in a first trial, which is not yet understood, so ``decision`` keeps its stand-in loads and ``offset`` its ideal bit drive until then.
+     - Listed in ``signoff/pending`` (``decision_real_loads``, ``offset_latch_drive``).

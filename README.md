@@ -59,45 +59,43 @@ is 25 uA times the mean of dout, less 2.5 uA.
 
 ## 3 Results
 
-The figures below come from one run of the whole sign-off,
-`signoff run signoff/modulator.toml` as `.ci/run` calls it, on the
-schematic netlists with estimated wire loads. No part of the design is
-drawn yet, and no figure comes from the model or an extracted layout. Each
-figure names the bench that made it; a dash is a corner at which the row
-is not judged.
+The first integrator is drawn (doc/integrator1_layout.png) and every bench
+simulates it extracted from its layout. The other blocks are simulated on
+their schematics with estimated wire loads. The table gives each row's
+figures, the view of the block that the row names, and the run that made
+them. "CI" is `signoff run signoff/modulator.toml` as `.ci/run` calls it, on
+the commit that closed the review of the first cut; "sim" is
+`signoff sim signoff/modulator.toml BENCH` at one corner on the same
+netlists. A dash is a corner at which the row is not judged, and "open" a
+figure that the CI run had not yet reached when this table was written.
+The whole-circuit rows (`convert`, `offset`) of the first cut are in the
+design notes, section 2.15; their figures on the present circuit come from
+the next sign-off run.
 
-At the default 6 uA and the typical corner the whole circuit draws
-2.13 mW from its supplies and clock inputs (`convert`).
+The limits are the specification's, except in the rows marked "project".
+"unmet" marks a row that stands in `signoff/pending`.
 
-The limits are the specification's, except in the rows marked "project",
-which the project adds for what the specification implies. "unmet" marks a
-row that stands in `signoff/pending`.
+| Row | Limit | tt | ss_cold | ff_hot | View | Run |
+|-----|-------|----|---------|--------|------|-----|
+| int1_settling, error after one phase | <= 0.25 % | 0.0099 | 0.028 | 0.024 | extracted | CI (ss_cold: sim) |
+| int1_leak, state lost a cycle | <= 0.5 % | 0.553 unmet | open | 0.827 unmet | extracted | CI |
+| int1_stability, overshoot | <= 10 % | 0 | 0 | 0 | extracted | CI |
+| int2_stability, overshoot | <= 10 % | 0.035 | 0 | 0.26 | schematic | CI (tt: sim) |
+| input_stability, overshoot (0 and 19 uA) | <= 10 % | 7.55 | 4.25 | 9.27 | schematic | CI |
+| powerdown_current | <= 2 uA | 0.0012 | 0.00029 | 0.061 | schematic | CI |
+| startup_any_state, error 1.5 us after the supply (project) | <= 1 % | 0.0089 | 0.0085 | 0.0040 | schematic | sim |
+| input_tone, harmonics at -6 dBFS, 40 kHz (project) | <= -70 dBc | -76.5 | -72.1 | -78.2 | schematic | sim |
+| reference_current (project) | 8.6 to 11.8 uA | 10.00 | 8.53 unmet | 11.89 unmet | schematic | sim |
+| decision_time at +-0.5 uA (project) | <= 2.1 ns | 1.29 | 1.62 | 1.20 | schematic | sim |
+| reset_cycles, ready_edge (project) | 32 edges; 49 T +-1 ns | 32; 2.3930 us | - | - | logic | sim |
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|-----|-------|----|---------|--------|-------|
-| int1_settling, error after one phase | <= 0.25 % | 0.0238 | 0.0145 | 0.0091 | int1_step |
-| int1_leak, state lost a cycle | <= 0.5 % | 0.187 | 0.888 unmet | 0.002 | int1_step |
-| int1_stability, overshoot | <= 10 % | 0.114 | 0.104 | 0.196 | int1_loop |
-| int2_stability, overshoot | <= 10 % | 0 | 0 | 0 | int2_loop |
-| input_stability, overshoot (0 and 19 uA) | <= 10 % | 7.44 | 4.12 | 9.15 | input_loop |
-| bias_startup, error 1.5 us after release | <= 1 % | 3.4e-5 | 2.9e-4 | 6.2e-5 | convert |
-| ready_time | <= 2.4 us | 2.393 | 2.393 | 2.393 | convert |
-| conversion at 6 uA | <= 6 % of span | 0.51 | 4.86 | 4.90 | convert |
-| conversion_typical at 1, 10, 19 uA | <= 2 % of span | 0.08, 0.00, 0.08 | - | - | convert |
-| active_power at 1, 10, 19 uA | <= 3.2 mW | 2.11, 2.14, 2.15 | - | - | convert |
-| powerdown_current | <= 2 uA | 0.0012 | 0.00029 | 0.062 | powerdown |
-| offset, 3 sigma of 30 samples | -2 to 2 % of span | -1.07 to 0.93 | - | - | offset |
-| reference_current (project) | 8.6 to 11.8 uA | 10.00 | 8.53 unmet | 11.89 unmet | bias_startup |
-| decision_time at +-0.5 uA (project) | <= 2.1 ns | 1.29 | 1.62 | 1.20 | decision |
-| decision_in_loop, worst (project) | <= 1.1 ns | 0.688 | 0.755 | 0.642 | convert |
-| reset_cycles (project) | 32 edges | 32 | 32 | 32 | wakeup |
-| first_kept_output (project) | 1 | 1 | 1 | 1 | wakeup |
-
-At ss_cold and ff_hot the conversion error comes mostly from the
-reference's spread, which the DAC levels follow: the reading is the input
-divided by the reference's ratio to 10 uA (0.853 at ss_cold, 1.189 at
-ff_hot). The span above the DAC's top level at ss_cold (near 19.2 uA) is
-not yet judged; its row (span_top) is not built.
+The settling error at ss_cold is the worse copier's of a `signoff sim`
+run whose leak runs were stopped before their end. The leak on the
+extracted block comes from coupling between the storage gates in the
+layout (design notes, section 2.18); on the schematic the same bench reads
+-0.14 % at tt. The span above the DAC's top level at ss_cold (near
+19.2 uA) is judged by the project row `span_top`, which stands in
+`signoff/pending` by analysis (design notes, section 2.19).
 
 Rows not yet met or not yet built are listed in `signoff/pending`.
 
@@ -108,8 +106,8 @@ ngspice 45 or newer, Icarus Verilog, Python 3 with numpy, and the IHP SG13G2
 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed
 off.
 
-The main job builds the sequencer and runs the whole circuit converting
-6 uA at the typical corner, printing its figures (about 45 minutes on
+The main job builds the sequencer and the first integrator's layout, and runs the whole circuit converting
+6 uA at the typical corner, printing its figures (about 23 minutes on
 one core; `IIN=10e-6` sets another input):
 
     make convert
@@ -119,8 +117,13 @@ The tests of the project's own measurement scripts run with:
     make test
 
 Any bench runs alone at one corner, for example `make int1_step CORNER=ss_cold`.
-`make signoff` runs the whole sign-off, which took 74 minutes on eight
-cores, most of it the whole-circuit run at ss_cold.
+`make layout` draws the first integrator into build/layout/integrator1.gds
+(its picture is doc/integrator1_layout.png). Two recorded runs stay outside
+CI: `make crossings` runs the block benches at the crossing corners, and
+`make overload` runs the recovery from a 30 uA overload at the three
+corners.
+`make signoff` runs the whole sign-off, both configurations. The design
+notes, section 3, give the run times.
 Continuous integration is `.ci/run`.
 
 ## 5 Files
@@ -131,5 +134,6 @@ Continuous integration is `.ci/run`.
 | logic/    | wake-up sequencer and its build rule                    |
 | bench/    | ngspice testbenches and their measurement scripts       |
 | tests/    | tests of the measurement scripts                        |
-| signoff/  | sign-off configuration, locked limits and pending list  |
+| layout/   | klayout.db script of the first integrator and its plot  |
+| signoff/  | sign-off configurations, locked limits and pending list |
 | doc/      | design review table and design notes                    |
