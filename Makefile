@@ -9,7 +9,7 @@ CORNER   ?= tt
 BENCHES  := int1_step int1_loop int2_loop input_loop offset bias_startup \
             decision shifters wakeup convert powerdown input_tone
 
-.PHONY: all convert overload crossings test deps signoff pending clean $(BENCHES)
+.PHONY: all convert overload span_top crossings test deps signoff pending clean $(BENCHES)
 
 all: deps build/sequencer.vvp build/layout/integrator1.gds
 
@@ -35,6 +35,10 @@ $(filter-out convert,$(BENCHES)): all deps
 # overload recovery at the three corners, too long for CI (over an hour a corner)
 overload: all deps
 	$(SIGNOFF) sim $(CONFIG) overload --corner tt,ss_cold,ff_hot -j 1
+
+# top of the span, 20 uA at the three corners, outside CI (over an hour at ss_cold)
+span_top: all deps
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt,ss_cold,ff_hot --at iin=20e-6 -j 3
 
 # block benches at the crossing corners, one run at a time, outside CI
 CROSSING_CONFIG  := bench/crossings.toml

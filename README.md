@@ -68,9 +68,9 @@ the commit that closed the review of the first cut; "sim" is
 `signoff sim signoff/modulator.toml BENCH` at one corner on the same
 netlists. A dash is a corner at which the row is not judged, and "open" a
 figure that the CI run had not yet reached when this table was written.
-The whole-circuit rows (`convert`, `offset`) of the first cut are in the
-design notes, section 2.15; their figures on the present circuit come from
-the next sign-off run.
+"schematic" in the View column means that the row's own block is on its
+schematic; the whole-circuit rows simulate the first integrator extracted
+as well. The offset row gives the mean and 3 sigma of its 30 samples.
 
 The limits are the specification's, except in the rows marked "project".
 "unmet" marks a row that stands in `signoff/pending`.
@@ -82,6 +82,14 @@ The limits are the specification's, except in the rows marked "project".
 | int1_stability, overshoot | <= 10 % | 0 | 0 | 0 | extracted | CI |
 | int2_stability, overshoot | <= 10 % | 0.035 | 0 | 0.26 | schematic | CI (tt: sim) |
 | input_stability, overshoot (0 and 19 uA) | <= 10 % | 7.55 | 4.25 | 9.27 | schematic | CI |
+| bias_startup, error 1.5 us after release | <= 1 % | 0.0045 | 0.0045 | 0.0030 | schematic | CI |
+| ready_time | <= 2.4 us | 2.3931 | 2.3931 | 2.3931 | schematic | CI |
+| conversion at 6 uA | <= 6 % of span | 0.02 | 4.86 | 4.90 | schematic | CI |
+| conversion_typical at 1, 10, 19 uA | <= 2 % of span | 0.41, 0.00, 0.08 | - | - | schematic | CI |
+| active_power at 1, 10, 19 uA | <= 3.2 mW | 2.14, 2.17, 2.18 | - | - | schematic | CI |
+| offset, 3 sigma of 30 samples | -2 to 2 % of span | 0.16 +- 0.85 | - | - | schematic | CI |
+| decision_in_loop, worst (project) | <= 1.1 ns | 0.691 | 0.757 | 0.644 | schematic | CI |
+| span_top, ones at 20 uA (project, outside CI) | <= 0.95 | 0.898 | unmet | 0.770 | schematic | CI |
 | powerdown_current | <= 2 uA | 0.0012 | 0.00029 | 0.061 | schematic | CI |
 | startup_any_state, error 1.5 us after the supply (project) | <= 1 % | 0.0089 | 0.0085 | 0.0040 | schematic | sim |
 | input_tone, harmonics at -6 dBFS, 40 kHz (project) | <= -70 dBc | -76.5 | -72.1 | -78.2 | schematic | sim |
@@ -94,8 +102,9 @@ run whose leak runs were stopped before their end. The leak on the
 extracted block comes from coupling between the storage gates in the
 layout (design notes, section 2.18); on the schematic the same bench reads
 -0.14 % at tt. The span above the DAC's top level at ss_cold (near
-19.2 uA) is judged by the project row `span_top`, which stands in
-`signoff/pending` by analysis (design notes, section 2.19).
+19.2 uA) is judged by the project row `span_top`, which runs outside CI
+(`make span_top`) and stands in `signoff/pending` by analysis (design
+notes, section 2.19).
 
 Rows not yet met or not yet built are listed in `signoff/pending`.
 
