@@ -6,10 +6,11 @@ SIGNOFF  ?= signoff
 PYTHON   ?= python3
 CONFIG   := signoff/modulator.toml
 CORNER   ?= tt
+JOBS     ?= 4
 BENCHES  := int1_step int1_loop int2_loop input_loop offset bias_startup \
             decision shifters wakeup convert powerdown input_tone
 
-.PHONY: all convert overload span_top crossings test deps signoff pending clean $(BENCHES)
+.PHONY: all convert overload span_top comparator_threshold crossings test deps signoff pending clean $(BENCHES)
 
 all: deps build/sequencer.vvp build/layout/integrator1.gds
 
@@ -35,6 +36,11 @@ $(filter-out convert,$(BENCHES)): all deps
 # overload recovery at the three corners, too long for CI (over an hour a corner)
 overload: all deps
 	$(SIGNOFF) sim $(CONFIG) overload --corner tt,ss_cold,ff_hot -j 1
+
+# comparator threshold and hysteresis under mismatch, 30 fixed-seed samples
+# at tt, outside CI (about 90 s a sample); figures in the design notes
+comparator_threshold: all deps
+	$(SIGNOFF) sim $(CONFIG) comparator_offset --corner tt --samples 30 -j $(JOBS)
 
 # top of the span, 20 uA at the three corners, outside CI (over an hour at ss_cold)
 span_top: all deps

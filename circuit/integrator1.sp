@@ -32,10 +32,12 @@ xmb    x    gb   vss  vss  sg13_hv_nmos w=4u l=2u
 xcb    gb   vss  cap_cmim w=16u l=16u
 
 * memory switches with dummies
-xsa    y    sa   ga   vss  sg13_hv_nmos w=0.6u l=0.45u
-xda    ga   sa_b ga   vss  sg13_hv_nmos w=0.6u l=0.45u  ; full size: 3/4 size left 0.66% leak at ss_cold (design notes 2.1)
-xsb    y    sb   gb   vss  sg13_hv_nmos w=0.6u l=0.45u
-xdb    gb   sb_b gb   vss  sg13_hv_nmos w=0.6u l=0.45u
+* Each copier settles through its switch (near 5 k at 1.2 um, by hand) into 0.38 pF;
+* at 0.6 um the extracted block lost 0.31 % a cycle at tt (design notes 2.18)
+xsa    y    sa   ga   vss  sg13_hv_nmos w=1.2u l=0.45u
+xda    ga   sa_b ga   vss  sg13_hv_nmos w=1.2u l=0.45u  ; full size: 3/4 size left 0.66% leak at ss_cold (design notes 2.1)
+xsb    y    sb   gb   vss  sg13_hv_nmos w=1.2u l=0.45u
+xdb    gb   sb_b gb   vss  sg13_hv_nmos w=1.2u l=0.45u
 
 * input steering
 xsx    in   st   x    vss  sg13_hv_nmos w=2u l=0.45u

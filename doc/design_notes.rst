@@ -392,19 +392,86 @@ error of 0.0046 %. An earlier form of the bench that read the memory
 currents themselves gave -0.111 % and -0.100 % on the same netlists, so the
 copy reads the state faithfully.
 
-With the first integrator extracted from its layout, the same bench reads
-0.553 % at tt and 0.827 % at ff_hot (LEAK_SS), the same for both signs, so
-the loss is linear in the state and comes from the layout. The extracted
-netlist couples each storage gate to the other copier's gate and to y (ga to
-gb 0.42 fF, gb to y 0.41 fF, ga to y 0.29 fF) against 0.38 pF of storage.
-While one copier samples, its gate and y move with the state, and the
-coupled charge shifts the held gate, so each transfer loses about the
-coupling ratio. Two transfers of 0.2 % make 0.4 % a cycle, which with the
-schematic's -0.14 % accounts for the measured figure. The fix is in the
-layout: storage gates routed apart from each other and from y, with a vss
-shield between them, or a coupling that the two transfers cancel. It is not
-made yet, so ``int1_leak`` stands in ``signoff/pending`` with these figures.
-The settling error stays below 0.03 % at every corner.
+With the first integrator extracted from its first layout, the same bench
+read 0.553 % at tt and 0.827 % at ff_hot in the CI run of the commit that
+closed the review of the first cut, the same for both signs, so the loss was
+linear in the state and came from the layout. Three changes followed.
+
+1. Layout, storage nets apart. Copier b's memory units face the outer
+   channels and copier a's the channel between the rows, so ga and gb never
+   share a channel; vss tracks line every channel next to a row, a vss
+   drop runs between the two drops of each memory switch, y rises on
+   Metal4 between the storage gates, and yd rises left of capacitor A
+   instead of beside the ga riser. Magic's extraction (the script of the
+   sign-off's ``pex``, all nets labelled) gave, first layout against
+   second: ga to gb 0.422 against 0.092 fF, ga to y 0.290 against 0.116,
+   gb to y 0.409 against 0.129, ga to yd 0.925 against 0.106. ``int1_step``
+   (``signoff sim``, extracted) then read 0.319 % at tt, 0.190 % at ss_cold
+   and 0.582 % at ff_hot, still over the limit at ff_hot.
+
+2. Where the rest came from. Hand-run decks of the leak runs alone (the
+   states near +15 uA and near zero, light 10.0 uA, 50 cycles) on the
+   second layout's extracted netlist at tt, each with one change, read:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 60 20
+
+      * - Extracted netlist at tt, 0.6 um switches
+        - leak_plus, %
+      * - as extracted
+        - 0.312
+      * - every parasitic capacitor removed
+        - 0.033
+      * - every capacitor on ga or gb removed
+        - 0.197
+      * - only y to ga and y to gb (0.245 fF) removed
+        - 0.199
+      * - y's other capacitors (about 9 fF: vss 3.8, x 2.2, vcn 1.9) removed
+        - 0.099
+      * - y's other capacitors halved
+        - 0.202
+      * - every capacitor on y removed
+        - -0.016
+      * - both phases twice as long (97.66 ns period)
+        - 0.090
+      * - memory switches and dummies 1.2 um wide
+        - -0.041
+      * - the dummies' source areas as drawn (0.204 um2, see below)
+        - 0.312
+
+   So most of the loss is tied to y: a third to y's coupling to the held
+   gate (y moves to the other copier's gate voltage while that gate
+   holds), and two thirds to the capacitance that y carries. That part
+   goes with longer phases or a wider switch, which points to the copier's
+   settling through the switch's resistance into 0.38 pF, slowed by y's
+   capacitance. The settling row read 0.011 % in the same run; its
+   reference run stretches the phases and compares the current at x, and
+   why it does not see this part is not resolved.
+
+3. Circuit, wider switches. The memory switches and their full-size
+   dummies went from 0.6 to 1.2 um (about 5 k by hand instead of 10 k
+   into 0.38 pF). ``int1_step`` (``signoff sim``, extracted, third layout)
+   reads -0.038 % at tt, -0.186 % at ss_cold and 0.312 % at ff_hot, the
+   worse sign each, with settling errors of 0.024, 0.012 and 0.030 %.
+   ``int1_leak`` is met at every corner and leaves ``signoff/pending``.
+
+On the schematic the wider switches read -0.748 % at tt (a gain above one,
+``signoff sim --schematic``), against -0.141 % with 0.6 um switches,
+likely because the channel charge that the full-size dummies take back
+doubles, while the schematic has none of y's parasitic capacitance to slow the settling. The
+drawn block therefore meets the row only with the capacitance that its
+layout adds to y (about 9 fF), and a change of the y routing must be followed by the extracted ``int1_step``
+run. The schematic figure is not judged: the row names the drawn cell.
+
+Magic's extraction also gives each dummy, whose source and drain are both
+the storage net, the whole net's Metal1 area and perimeter as its source
+junction (3.47 um2 and 43.9 um on ga, 4.05 um2 and 51.2 um on gb, against
+0.204 um2 drawn). These are exactly the Metal1 area and perimeter that the
+extraction file gives the net (138 768 and 8 776 in its units on ga), so the
+dummy's second terminal takes the net's Metal1 class. Replacing these by the drawn areas changed the leak by less than 0.001 %
+(table above), so the figures stand; the extraction is the sign-off's and
+is not changed here.
 
 2.19 Top of the span at the slow corner (unmet)
 -----------------------------------------------
@@ -432,6 +499,29 @@ no trim and the span is never narrowed, so three references were weighed:
 
 No element of the kit spreads by less than 10 %, so the row stays listed in
 ``signoff/pending`` with its figure.
+
+2.20 DAC settling into the real loads (open)
+-------------------------------------------
+
+The ``decision`` bench still steers the DAC into an ideal 1.0 V node and
+drives the comparator from a PWL current (review table, F14). A trial deck
+(not committed) wired the loop as the analog top: input stage, both
+integrators, comparator on the second integrator's copy and DAC into the
+summing nodes and the dump copier, with two more DACs held at each code
+whose leads follow the real leads through unity-gain sources, so that each
+output's settled level at its present lead voltage is known. Run at tt with
+``signoff sim``, it read 1.5 to 4.6 ns from the fall of p2 to 0.1 % of the
+held copy's current, and 1.9 to 2.4 ns in cycles where the bit did not
+change at all. The leads move when p1 rises 1 ns after p2 falls and the
+integrators switch, and the DAC's outputs then need another 0.9 to 1.4 ns
+to come within 0.1 % of the held copies, so with real loads the 0.1 % criterion of ``decision_time``
+measures the leads' step as well as the decision. Its light, set from a
+linear model of the loop, also gave 0.05 to 5.5 uA at the comparator
+instead of the intended 0.5 uA. What the first integrator needs is the
+charge that the DAC delivers in its phase, not the current at one instant,
+so the row's criterion has to be restated for real loads before the bench
+is rebuilt. Until then ``decision_real_loads`` stays in
+``signoff/pending`` and ``decision`` keeps its stand-in loads.
 
 3 Run time of each bench
 ========================
@@ -569,8 +659,10 @@ whole-circuit runs at ss_cold. The 20 uA runs of ``span_top`` were
 therefore moved out of CI into ``make span_top``, and ``int1_step`` may run
 for 90 minutes. ``convert`` took 22.7 minutes at
 tt and 38.2 minutes at ss_cold with xtrtol 7 in the runs of section 2.15,
-against the plan's 8 minutes; the whole sign-off's wall time is that of
-the run named above and is not yet recorded here.
+against the plan's 8 minutes. ``.ci/run`` of the commit that moved the
+20 uA runs out of CI took 5 492 s (91.5 minutes) on a clean clone with an
+empty HOME, build and tests included, against the target of 40 minutes of
+sign-off, which is missed and stays recorded here.
 
 4 Crossings
 ===========
@@ -644,3 +736,42 @@ Every block works at every crossing. The reference misses the plan's
 band of 8.6 to 11.8 uA at ff_hot_low (11.86 uA), as it does at ff_hot, and
 stays listed under ``reference_current``. input_stability at ff_hot_low
 (9.34 %) keeps less than the 20 % margin that the locked rows aim for.
+
+5 Comparator threshold under mismatch
+=====================================
+
+``bench/comparator_offset.sp`` finds the comparator's input threshold by
+two interleaved successive approximations over 56 cycles: before each
+trial a prime of -5 uA or +5 uA sets the previous decision to 0 or 1, and
+the trial level then steps towards the threshold by 2 uA, 1 uA and so on
+down to 0.5 nA. The input is an ideal current source with 25 fF, an
+estimate of the second integrator's copy output, whose output resistance
+is not modelled. It reports the threshold after a 0 and after a 1, their
+mean (the threshold) and their difference (the hysteresis). The first
+trial is a warm-up and does not count, because the first decisions after
+the release of reset read 1 at zero input where later ones read 0.
+``make comparator_threshold`` runs its 30 fixed-seed mismatch samples at
+tt through ``signoff sim`` (about 80 s a sample); the bench has no row, so
+CI does not run it.
+
+On the schematic at tt the nominal comparator reads a threshold of
++0.013 uA and a hysteresis of 0.485 uA (+0.255 uA after a 0, -0.230 uA
+after a 1). Over the 30 samples the threshold reads a mean of +0.117 uA
+and a standard deviation of 0.410 uA (3 sigma 1.23 uA, samples from -0.55
+to +0.89 uA), and the hysteresis 0.486 uA with a standard deviation of
+0.006 uA. The hysteresis comes from the latch's memory of the previous
+decision, not from mismatch.
+
+The smallest current from the second integrator that the locked decision
+row assumes is the +-0.5 uA of ``decision_time``. In 14 of the 30 samples
+the threshold after a 0 or after a 1 lies beyond 0.5 uA, so at that input
+a sample can decide the wrong way: the decision time at +-0.5 uA is a
+nominal figure, about the nominal threshold. In the loop the threshold is
+an error at the quantizer input, which reaches the output shaped by both
+integrators as the quantization error is (*A 3rd Order Low Power SI
+Sigma-Delta A/D Converter for Voice-Band Applications*, section 2), and
+moves the second integrator's mean state by the same current. The 3 sigma
+spread with the hysteresis, about 1.5 uA, is 12 % of the 12.5 uA DAC step
+into the second integrator. Its cost in headroom and SNDR is a question for
+the model of the next step, which is not built yet; no whole-circuit run
+has been made with comparator mismatch.

@@ -285,5 +285,5 @@ come from the schematic netlists with estimated wire loads.
    * - F14
      - ``decision`` and ``offset`` used ideal loads and drivers.
      - Medium
-     - Not yet built. A deck with the real integrators, dump copier and second integrator's copy read a DAC settling time of 12.5 ns at tt in a first trial, which is not yet understood, so ``decision`` keeps its stand-in loads and ``offset`` its ideal bit drive until then.
+     - Not yet built. A deck with the real integrators, dump copier and second integrator's copy, and DAC copies held at each code on the same lead voltages, read 1.5 to 4.6 ns at tt from the fall of p2 to 0.1 % of the held copy, 1.9 to 2.4 ns even where the bit did not change, because the leads step when p1 rises (design notes, section 2.20). The row's criterion has to be restated for real loads first, so ``decision`` keeps its stand-in loads and ``offset`` its ideal bit drive until then.
      - Listed in ``signoff/pending`` (``decision_real_loads``, ``offset_latch_drive``).

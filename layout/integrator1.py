@@ -41,10 +41,10 @@ XMA   = (4.0,  2.0)
 XMB   = (4.0,  2.0)
 XCA   = (16.0, 16.0)
 XCB   = (16.0, 16.0)
-XSA   = (0.6,  0.45)
-XDA   = (0.6,  0.45)
-XSB   = (0.6,  0.45)
-XDB   = (0.6,  0.45)
+XSA   = (1.2,  0.45)
+XDA   = (1.2,  0.45)
+XSB   = (1.2,  0.45)
+XDB   = (1.2,  0.45)
 XSX   = (2.0,  0.45)
 XSD   = (2.0,  0.45)
 XMC   = (0.63, 2.0)
@@ -169,6 +169,7 @@ AXIS = {"kind": "axis", "name": "axis"}
 
 def draw_mos(entry, x, y, sd, gate_side):
     size, (source, drain, gate) = entry["size"], entry["nets"]
+    gate_side = entry.get("gate_side", gate_side)
     count = fingers(size)
     cell = pcell(entry["kind"], {"w": um(size[0]), "l": um(size[1]), "ng": count}, x, y)
     stubs = [box for box in boxes(cell, x, y, "Metal1") if box.height() > 0.2]
@@ -264,13 +265,14 @@ class Channel:
         self.center = (top_y + self.bottom) / 2
 
 
-def connect(names, above, below, side=None):
+def connect(names, above, below, side=None, sides=None):
     for name in names:
         for term in terminals[name]:
+            chosen = side or (sides or {}).get(term[3])
             if term[3] == "down":
-                routes.append((below, side or "upper", term))
+                routes.append((below, chosen or "upper", term))
             else:
-                routes.append((above, side or "lower", term))
+                routes.append((above, chosen or "lower", term))
 
 
 #==============================================================================
@@ -322,13 +324,17 @@ CONVEYOR = [ptap("ptap_n1l"),
             ptap("ptap_n1r")]
 n1_y = chan_p.bottom - max_finger(CONVEYOR)
 row(CONVEYOR, n1_y, centre="xmcv")
-chan_n1 = Channel(n1_y - GATE_BAND, ["x", "y", "vcn", "vx", "dump", "yd", "out1", "gb", "vss"])
+chan_n1 = Channel(n1_y - GATE_BAND, ["x", "y", "vcn", "dump", "yd", "out1", "vx", "gb", "vss"])
 connect([e["name"] for e in CONVEYOR], None, chan_n1)
 
 # memory array, ABBA over BAAB with dummies, drains towards the axis
+# Copier a's gates face the channel between the rows and copier b's the
+# channels outside, so the storage nets never share a channel. A channel's
+# tracks next to a row are vss: a track beside a row faces the other copier's
+# gates across it.
 height = max(XMA[0], XMB[0]) / UNITS
-a1_y = chan_n1.bottom - height
-chan_a = Channel(a1_y - GATE_BAND, ["ga", "x", "gb", "vss"], ["vss", "gb", "x", "ga"])
+a1_y = chan_n1.bottom - GATE_BAND - height
+chan_a = Channel(a1_y - GATE_BAND, ["vss", "ga", "x"], ["x", "ga", "vss"])
 a2_y = chan_a.bottom - GATE_BAND - height
 for row_y, gates, side in ((a1_y, ["vss", "ga", "gb", "gb", "ga", "vss"], "down"),
                            (a2_y, ["vss", "gb", "ga", "ga", "gb", "vss"], "up")):
@@ -338,11 +344,17 @@ for row_y, gates, side in ((a1_y, ["vss", "ga", "gb", "gb", "ga", "vss"], "down"
         size = XMB if gate == "gb" else XMA
         size = (size[0] / UNITS, size[1])
         entries.append(nmos(f"unit_{side}_{k}", size, source, drain, gate))
+        if gate == "gb":
+            entries[-1]["gate_side"] = "up" if side == "down" else "down"
         if k == 2:
             entries.append(AXIS)
     entries.append(ptap(f"ptap_{side}_r"))
     half = row(entries, row_y, sd=side, gate_side=side)[1] - width(entries[-1]) - TAP_GAP
-    connect([e["name"] for e in entries if e["kind"] != "axis"], chan_a, chan_a)
+    names = [e["name"] for e in entries if e["kind"] != "axis"]
+    if side == "down":
+        connect(names, chan_n1, chan_a, sides={"up": "upper"})
+    else:
+        lower_row = names
 
 # switches at the axis, steering, power-down clamps
 SWITCHES = [ptap("ptap_n2l"),
@@ -352,17 +364,22 @@ SWITCHES = [ptap("ptap_n2l"),
             nmos("xsd", XSD, "dump", "in", "st_b"),
             nmos("xda", XDA, "ga", "ga", "sa_b"),
             nmos("xsa", XSA, "ga", "y", "sa"),
-            AXIS,
+            nmos("xnpy", XNP, "y", "vss", "pd_a"),
             nmos("xsb", XSB, "y", "gb", "sb"),
             nmos("xdb", XDB, "gb", "gb", "sb_b"),
             nmos("xsx", XSX, "x", "in", "st"),
             nmos("xnpx", XNP, "x", "vss", "pd_a"),
-            nmos("xnpy", XNP, "y", "vss", "pd_a"),
             ptap("ptap_n2r")]
-chan_a2 = Channel(a2_y, [], ["vcn", "ga", "vss", "gb", "yd", "x", "y", "in", "dump"])
+chan_a2 = Channel(a2_y - GATE_BAND, ["vss", "gb"], ["vcn", "yd", "dump", "in", "x", "ga", "gb", "vss", "y"])
+connect(lower_row, chan_a, chan_a2)
+routes += [(chan_a2, "upper", ["vss", x, None, "stack"]) for x in (-half, half)]
 n2_y = chan_a2.bottom - max_finger(SWITCHES)
-row(SWITCHES, n2_y, sd="up", gate_side="down")
+row(SWITCHES, n2_y, sd="up", gate_side="down", centre="xnpy")
 chan_n2 = Channel(n2_y - GATE_BAND, ["sa_b", "sa", "sb", "sb_b", "st", "st_b", "pd_a"])
+# vss between the two drops of each memory switch, which y shares
+for name in ("xsa", "xsb"):
+    source, drain = terminals[name][:2]
+    terminals[name].append(["vss", (source[1] + drain[1]) / 2, source[2], "up"])
 connect([e["name"] for e in SWITCHES if e["kind"] != "axis"], chan_a2, chan_n2)
 
 # phase logic, each PMOS above its NMOS so both reach one shared track set
@@ -376,7 +393,7 @@ LOGIC = [("inv", "xipd", ["pd_a"], "pd_b"),
          ("inv", "xi3", ["p1_d"], "p1_e"),
          ("nor", "xor3", ["p1_e", "rst_a"], "st"),
          ("inv", "xis", ["st"], "st_b")]
-riser_x = {"ga": -half - 0.5, "gb": half + 0.5, "yd": -half - 1.2}
+riser_x = {"ga": -half - 0.5, "gb": half + 0.5}
 lp_y = chan_n2.bottom - max(INV_P[0], NOR_P[0])
 middles = [f"{name}.m" for kind, name, _, _ in LOGIC if kind == "nor"]
 chan_l = Channel(lp_y - GATE_BAND,
@@ -396,7 +413,7 @@ for kind, name, inputs, output in LOGIC:
                   nmos(name + ".nb", NOR_N, output, "vss", inputs[1])]
 upper.append(ntap("ntap_lr"))
 lower.append(ptap("ptap_lr"))
-logic_left = riser_x["yd"] + 1.5
+logic_left = -half + 0.3
 for entries, y, side in ((upper, lp_y, "down"), (lower, ln_y, "up")):
     _, logic_right = row(entries, y, sd=side, gate_side=side, start=logic_left)
     connect([entry["name"] for entry in entries], chan_l, chan_l, side="upper")
@@ -411,7 +428,8 @@ rect("pSD", logic_left + 1.0 + TAP_GAP - 0.3, lp_y - 0.4, logic_right - 1.0 - TA
 extra = {}      # net: stack points on its riser
 xca_x = riser_x["ga"] - CAP_GAP - XCA[0]
 xcb_x = riser_x["gb"] + CAP_GAP
-xcd_x = riser_x["yd"] - CAP_GAP - XCD[0]
+riser_x["yd"] = xca_x - 1.2
+xcd_x = riser_x["yd"] + CAP_GAP
 for size, x0, net, channel in ((XCA, xca_x, "ga", chan_a), (XCB, xcb_x, "gb", chan_a),
                                (XCD, xcd_x, "yd", chan_l)):
     extra[net] = [capacitor(size, x0, channel.center - size[1] / 2, riser_x[net])]
@@ -423,10 +441,11 @@ for size, x0, net, channel in ((XCA, xca_x, "ga", chan_a), (XCB, xcb_x, "gb", ch
 #==============================================================================
 # Drops, tracks and risers
 #==============================================================================
-left_edge = xcd_x - 1.6
+left_edge = riser_x["yd"] - 1.0
 right_edge = xcb_x + XCB[0] + 1.6
 riser_x.update({"vdda": left_edge - 0.6, "vss": left_edge, "pd_b": right_edge})
-for net, name, index in (("x", "xmcv", 2), ("y", "xpcv", 1), ("vcn", "xpvc", 1),
+riser_x.update({"x": -0.69, "y": 0.0})      # y between the memory gates, not over them
+for net, name, index in (("vcn", "xpvc", 1),
                          ("out1", "xpc", 1), ("dump", "xpdj", 1), ("sdj", "xpdj", 0),
                          ("sdc", "xpdc", 0), ("sref", "xpref", 0), ("sja", "xpja", 0),
                          ("scv", "xpcv", 0), ("sjb", "xpjb", 0), ("svc", "xpvc", 0),
@@ -453,10 +472,15 @@ for net, keys in levels.items():
     points = [tracks[key][0] for key in keys] + extra.get(net, [])
     if len(points) > 1:
         x = riser_x[net]
-        rect("Metal3", x - TRACK / 2, min(points) - 0.2, x + TRACK / 2, max(points) + 0.2)
+        # y rises on Metal4, a level further from the storage tracks it crosses
+        riser = "Metal4" if net == "y" else "Metal3"
+        rect(riser, x - TRACK / 2, min(points) - 0.2, x + TRACK / 2, max(points) + 0.2)
         for key in keys:
             track = tracks[key][0]
-            rect("Via2", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+            if riser == "Metal4":
+                stack(x, track, "Metal2", "Metal4")
+            else:
+                rect("Via2", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
             tracks[key].append(x)
 for (_, _, net), (track, *xs) in tracks.items():
     low, high = min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.4)

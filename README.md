@@ -97,11 +97,10 @@ The limits are the specification's, except in the rows marked "project".
 | decision_time at +-0.5 uA (project) | <= 2.1 ns | 1.29 | 1.62 | 1.20 | schematic | sim |
 | reset_cycles, ready_edge (project) | 32 edges; 49 T +-1 ns | 32; 2.3930 us | - | - | logic | sim |
 
-The settling error at ss_cold is the worse copier's of a `signoff sim`
-run whose leak runs were stopped before their end. The leak on the
-extracted block comes from coupling between the storage gates in the
-layout (design notes, section 2.18); on the schematic the same bench reads
--0.14 % at tt. The span above the DAC's top level at ss_cold (near
+The first integrator's leak is judged on its extracted layout, where y's
+parasitic capacitance and the wider memory switches set it (design notes,
+section 2.18); on its schematic the same bench reads -0.75 % at tt, a gain
+above one, and that figure is not judged. The span above the DAC's top level at ss_cold (near
 19.2 uA) is judged by the project row `span_top`, which runs outside CI
 (`make span_top`) and stands in `signoff/pending` by analysis (design
 notes, section 2.19).
@@ -127,10 +126,12 @@ The tests of the project's own measurement scripts run with:
 
 Any bench runs alone at one corner, for example `make int1_step CORNER=ss_cold`.
 `make layout` draws the first integrator into build/layout/integrator1.gds
-(its picture is doc/integrator1_layout.png). Two recorded runs stay outside
-CI: `make crossings` runs the block benches at the crossing corners, and
-`make overload` runs the recovery from a 30 uA overload at the three
-corners.
+(its picture is doc/integrator1_layout.png). Four recorded runs stay
+outside CI: `make crossings` runs the block benches at the crossing
+corners, `make overload` the recovery from a 30 uA overload at the three
+corners, `make span_top` the whole circuit at 20 uA at the three corners,
+and `make comparator_threshold` the comparator's threshold and hysteresis
+in 30 mismatch samples (design notes, section 5).
 `make signoff` runs the whole sign-off, both configurations. The design
 notes, section 3, give the run times.
 Continuous integration is `.ci/run`.
