@@ -664,6 +664,75 @@ against the plan's 8 minutes. ``.ci/run`` of the commit that moved the
 empty HOME, build and tests included, against the target of 40 minutes of
 sign-off, which is missed and stays recorded here.
 
+``.ci/run`` of the commit that widened the first integrator's memory
+switches (section 2.18) took 5 471 s (91.2 minutes) on a clean clone with
+an empty HOME, build and tests included; ``signoff run`` of the modulator
+took 5 127 s of it and the drawn block's configuration about 6 minutes.
+For its first hour one more whole-circuit run (``overload`` at ss_cold)
+shared the eight cores. Its bench times, as wall time from each run's deck
+to its last log, in minutes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Bench
+     - tt (min)
+     - ss_cold (min)
+     - ff_hot (min)
+     - Remark
+   * - convert
+     - 35.2
+     - 79.9
+     - 35.5
+     - tt at 1, 10 and 19 uA: 34.8, 34.2 and 33.6
+   * - int1_step
+     - 16.1
+     - 59.2
+     - 14.7
+     - first integrator extracted
+   * - startup
+     - 7.1
+     - 20.5
+     - 6.9
+     -
+   * - input_loop
+     - 3.4
+     - 13.7
+     - 3.4
+     -
+   * - int1_loop
+     - 1.5
+     - 6.1
+     - 1.5
+     -
+   * - int2_loop
+     - 1.5
+     - 5.6
+     - 1.4
+     -
+   * - comparator_reset
+     - 1.1
+     - 3.9
+     - 1.0
+     -
+   * - decision
+     - 2.5
+     - 3.1
+     - 2.5
+     -
+   * - offset
+     - 1.9 to 3.0 a sample
+     - -
+     - -
+     - 30 samples
+
+``convert`` at ss_cold, 80 minutes of one thread against the target of 20,
+sets the length of the sign-off. In the earlier run the cause was the
+fill-in of Sparse's pivot order at the cold power-down state, described
+above; this run's ``rusage`` figures were not read again. The sign-off's
+wall time of 85 minutes stays above the 40-minute target.
+
 4 Crossings
 ===========
 

@@ -63,11 +63,10 @@ The first integrator is drawn (doc/integrator1_layout.png) and every bench
 simulates it extracted from its layout. The other blocks are simulated on
 their schematics with estimated wire loads. The table gives each row's
 figures, the view of the block that the row names, and the run that made
-them. "CI" is `signoff run signoff/modulator.toml` as `.ci/run` calls it, on
-the commit that closed the review of the first cut; "sim" is
-`signoff sim signoff/modulator.toml BENCH` at one corner on the same
-netlists. A dash is a corner at which the row is not judged, and "open" a
-figure that the CI run had not yet reached when this table was written.
+them. "CI" is `signoff run signoff/modulator.toml` as `.ci/run` called it on
+a clean clone of the commit that widened the first integrator's memory
+switches; "make" is the named make target outside CI on the netlists that
+the row gives. A dash is a corner at which the row is not judged.
 "schematic" in the View column means that the row's own block is on its
 schematic; the whole-circuit rows simulate the first integrator extracted
 as well. The offset row gives the mean and 3 sigma of its 30 samples.
@@ -77,25 +76,31 @@ The limits are the specification's, except in the rows marked "project".
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |-----|-------|----|---------|--------|------|-----|
-| int1_settling, error after one phase | <= 0.25 % | 0.0099 | 0.028 | 0.024 | extracted | CI (ss_cold: sim) |
-| int1_leak, state lost a cycle | <= 0.5 % | 0.553 unmet | open | 0.827 unmet | extracted | CI |
-| int1_stability, overshoot | <= 10 % | 0 | 0 | 0 | extracted | CI |
-| int2_stability, overshoot | <= 10 % | 0.035 | 0 | 0.26 | schematic | CI (tt: sim) |
-| input_stability, overshoot (0 and 19 uA) | <= 10 % | 7.55 | 4.25 | 9.27 | schematic | CI |
-| bias_startup, error 1.5 us after release | <= 1 % | 0.0045 | 0.0045 | 0.0030 | schematic | CI |
-| ready_time | <= 2.4 us | 2.3931 | 2.3931 | 2.3931 | schematic | CI |
+| int1_settling, error after one phase | <= 0.25 % | 0.024 | 0.012 | 0.030 | extracted | CI |
+| int1_leak, state lost a cycle (worse sign) | <= 0.5 % | -0.038 | -0.186 | 0.312 | extracted | CI |
+| int1_stability, overshoot | <= 10 % | 0 | 0.0001 | 0 | extracted | CI |
+| int2_stability, overshoot | <= 10 % | 0.10 | 0 | 0.24 | schematic | CI |
+| input_stability, overshoot (0 and 19 uA) | <= 10 % | 7.54 | 4.26 | 9.26 | schematic | CI |
+| bias_startup, error 1.5 us after release | <= 1 % | 0.0041 | 0.0034 | 0.0028 | schematic | CI |
+| ready_time | <= 2.4 us | 2.3931 | 2.3931 | 2.3930 | schematic | CI |
 | conversion at 6 uA | <= 6 % of span | 0.02 | 4.86 | 4.90 | schematic | CI |
-| conversion_typical at 1, 10, 19 uA | <= 2 % of span | 0.41, 0.00, 0.08 | - | - | schematic | CI |
+| conversion_typical at 1, 10, 19 uA | <= 2 % of span | 0.08, 0.00, 0.57 | - | - | schematic | CI |
 | active_power at 1, 10, 19 uA | <= 3.2 mW | 2.14, 2.17, 2.18 | - | - | schematic | CI |
-| offset, 3 sigma of 30 samples | -2 to 2 % of span | 0.16 +- 0.85 | - | - | schematic | CI |
-| decision_in_loop, worst (project) | <= 1.1 ns | 0.691 | 0.757 | 0.644 | schematic | CI |
-| span_top, ones at 20 uA (project, outside CI) | <= 0.95 | 0.898 | unmet | 0.770 | schematic | CI |
+| offset, 3 sigma of 30 samples | -2 to 2 % of span | -0.16 +- 0.99 | - | - | schematic | CI |
+| decision_in_loop, worst (project) | <= 1.1 ns | 0.691 | 0.756 | 0.644 | schematic | CI |
 | powerdown_current | <= 2 uA | 0.0012 | 0.00029 | 0.061 | schematic | CI |
-| startup_any_state, error 1.5 us after the supply (project) | <= 1 % | 0.0089 | 0.0085 | 0.0040 | schematic | sim |
-| input_tone, harmonics at -6 dBFS, 40 kHz (project) | <= -70 dBc | -76.5 | -72.1 | -78.2 | schematic | sim |
-| reference_current (project) | 8.6 to 11.8 uA | 10.00 | 8.53 unmet | 11.89 unmet | schematic | sim |
-| decision_time at +-0.5 uA (project) | <= 2.1 ns | 1.29 | 1.62 | 1.20 | schematic | sim |
-| reset_cycles, ready_edge (project) | 32 edges; 49 T +-1 ns | 32; 2.3930 us | - | - | logic | sim |
+| startup_any_state, error 1.5 us after the supply (project) | <= 1 % | 0.0084 | 0.0037 | 0.0063 | schematic | CI |
+| input_tone, harmonics at -6 dBFS, 40 kHz (project) | <= -70 dBc | -76.5 | -72.1 | -78.2 | schematic | CI |
+| reference_current (project) | 8.6 to 11.8 uA | 10.00 | 8.53 unmet | 11.89 unmet | schematic | CI |
+| decision_time at +-0.5 uA, stand-in loads (project) | <= 2.1 ns | 1.29 | 1.62 | 1.20 | schematic | CI |
+| latch_loads (project) | 1 | 1 | 1 | 1 | schematic | CI |
+| reset_cycles (project) | 32 edges | 32 | 32 | 32 | logic | CI |
+| ready_edge (project) | 49 T +-1 ns | 2.39297 us | 2.39301 us | 2.39294 us | logic | CI |
+| reset_retiming (project) | 1 | 1 | 1 | 1 | schematic | CI |
+| shifter_delay (project) | <= 5 ns | 0.63 | 0.84 | 0.53 | schematic | CI |
+| shifter_static_current (project) | <= 100 nA | 2.2 | 1.4 | 31.5 | schematic | CI |
+| span_top, ones at 20 uA (project, outside CI) | <= 0.95 | 0.898 | unmet | 0.770 | schematic | make span_top, first layout |
+| overload_recovery, 32 cycles (project, outside CI) | <= 1 % of span | 0.977 | not finished | 0.977 | schematic | make overload, earlier layouts |
 
 The first integrator's leak is judged on its extracted layout, where y's
 parasitic capacitance and the wider memory switches set it (design notes,
