@@ -38,7 +38,7 @@ overload: all deps
 	$(SIGNOFF) sim $(CONFIG) overload --corner tt,ss_cold,ff_hot -j 1
 
 # comparator threshold and hysteresis under mismatch, 30 fixed-seed samples
-# at tt, outside CI (about 90 s a sample); figures in the design notes
+# at tt, outside CI (about 80 s a sample); figures in the design notes
 comparator_threshold: all deps
 	$(SIGNOFF) sim $(CONFIG) comparator_offset --corner tt --samples 30 -j $(JOBS)
 

@@ -329,8 +329,8 @@ connect([e["name"] for e in CONVEYOR], None, chan_n1)
 
 # memory array, ABBA over BAAB with dummies, drains towards the axis
 # Copier a's gates face the channel between the rows and copier b's the
-# channels outside, so the storage nets never share a channel. A channel's
-# tracks next to a row are vss: a track beside a row faces the other copier's
+# channels outside, so the storage nets never share a channel. A track next
+# to a memory row is vss: any other track there faces the other copier's
 # gates across it.
 height = max(XMA[0], XMB[0]) / UNITS
 a1_y = chan_n1.bottom - GATE_BAND - height
