@@ -42,7 +42,7 @@ overload: all deps
 comparator_threshold: all deps
 	$(SIGNOFF) sim $(CONFIG) comparator_offset --corner tt --samples 30 -j $(JOBS)
 
-# top of the span, 20 uA at the three corners, outside CI (over an hour at ss_cold)
+# top of the span, 20 uA at the three corners, outside CI (about 40 minutes a corner)
 span_top: all deps
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt,ss_cold,ff_hot --at iin=20e-6 -j 3
 

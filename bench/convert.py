@@ -12,7 +12,8 @@ convert_bit.txt (p2, which is phi2 after the phase gate, and the
 comparator's latched bit, both VDDA levels) gives decide_max_ns: over the
 kept outputs, the longest time from a fall of p2 to a change of the bit,
 taken for every change of the bit, so a late flip of a slow decision counts
-in full. The phase gate delays p1 as much as p2, so p1 rises 1 ns after
+in full. Where the bit never changes (an input above the DAC's top level
+holds it), the code is printed and decide_max_ns is not. The phase gate delays p1 as much as p2, so p1 rises 1 ns after
 p2 falls, as phi1 does after phi2.
 """
 import os
@@ -65,8 +66,10 @@ def decision_times(time, phi2, bit, start):
     falls = falling_edges(time, phi2, high)
     changes = np.sort(np.concatenate([rising_edges(time, bit, high),
                                       falling_edges(time, bit, high)]))
-    if len(falls) == 0 or len(changes) == 0:
-        raise ValueError("the bit never changed after ready")
+    if len(falls) == 0:
+        raise ValueError("p2 never fell after ready")
+    if len(changes) == 0:
+        return np.array([])
     last_fall = np.searchsorted(falls, changes) - 1
     valid = last_fall >= 0
     return changes[valid] - falls[last_fall[valid]]
@@ -95,6 +98,13 @@ def main():
     print(f"decoded_ua = {decoded * 1e6:.4f}")
     print(f"error_pct = {100 * abs(decoded - iin) / SPAN:.4f}")
     print(f"bit_changes = {len(delays)}")
+    if len(delays) == 0:
+        # an overloaded loop holds its bit: the code above stands, but there
+        # is no decision to time, so decide_max_ns is left unprinted and its
+        # row is not measured
+        print("convert.py: the bit never changed after ready, "
+              "so decide_max_ns is not measured", file=sys.stderr)
+        return 0
     print(f"decide_max_ns = {delays.max() * 1e9:.4f}")
     return 0
 

@@ -9,6 +9,12 @@
 * named apart from the node vddd, which the control block also sees
 .csparam vlogic={vddd}
 
+* solver: KLU. With Sparse 1.3 the run at ss_cold spent more than half its
+* time factoring the matrix; KLU gave the same decisions (design notes,
+* section 2.22). The other benches keep Sparse: at ss_cold KLU failed the
+* operating point of decision and stalled comparator_reset.
+.option klu
+
 * supplies
 * Both ramp up from zero in power-down, because the power-down state leaves
 * nodes between off devices that the operating point cannot settle at the

@@ -8,6 +8,11 @@
 .csparam tfirst={tfirst}
 .csparam tstop={tfirst+cycles*tper}
 
+* solver: KLU, as in convert. With Sparse 1.3 this bench took about an hour
+* at ss_cold, mostly factoring; KLU reads the same figures within 0.015 %
+* (design notes, section 2.22).
+.option klu
+
 * supplies and control
 vdda  vdda 0 {vdd}
 vpd   pds  0 0

@@ -1,6 +1,5 @@
 * offset: reading at zero input, DAC code one in ten
 .param tper=48.83n tph=23.4n tgap=1n tfirst=500n
-.param tbit={tfirst+3*tper-1n+0.2n}
 .csparam tper={tper}
 .csparam tph={tph}
 .csparam tgap={tgap}
@@ -26,11 +25,17 @@ vphi2 p2s  0 pulse(0 {vdd} {tfirst+tph+tgap-0.1n} 0.2n 0.2n {tph-0.2n} {tper})
 rphi1 p1s  phi1 50
 rphi2 p2s  phi2 50
 
-* DAC code 1 in 10, changing just after phi2 falls as the comparator's latch does
-vbit  bits  0 pulse(0 {vdd} {tbit} 0.2n 0.2n {tper-0.2n} {10*tper})
-vbitb bitbs 0 pulse({vdd} 0 {tbit} 0.2n 0.2n {tper-0.2n} {10*tper})
-rbit  bits  bit   50
-rbitb bitbs bit_b 50
+* DAC code 1 in 10, set by a comparator of its own whose latch drives the
+* DAC's bit and bit_b as in the loop, with the latch's own edges and timing.
+* Its input is forced to +-5 uA, twelve times the sigma of the comparator's
+* threshold (0.41 uA), so the pattern holds in every mismatch sample: the
+* current into cdrv is +5 uA through the phi2 of the cycle before each DAC
+* one. An ideal 10 uA sink stands in for this comparator's bias output.
+vxn   vx    0   1.0
+ipat  vx    cdrv pulse(-5u 5u {tfirst+2*tper+5n} 1n 1n {tper-2n} {10*tper})
+rdrv  vx    cdrv 1meg
+cdrv  cdrv  0   50f
+ibd   ib_drv 0  10u
 
 * dark photodiode
 .include bench/photodiode.sp
@@ -44,6 +49,7 @@ xint1 vdda 0 p1 p2 rst_a pd_a sum1 out1 dump ib_i1 integrator1
 vout1 out1 sum2 0
 xint2 vdda 0 p1 p2 rst_a pd_a sum2 out2 dump ib_i2 integrator2
 xcmp  vdda 0 p2 rst_a pd_a out2 cbit cbit_b ib_cmp comparator
+xcmpd vdda 0 p2 rst_a pd_a cdrv bit bit_b ib_drv comparator
 xdac  vdda 0 pd_a bit bit_b sum1 sum2 dump ib_dac dac
 
 .control

@@ -482,20 +482,35 @@ reads 8.53 uA (``bias_startup``), the DAC's top level is about 19.2 uA and a
 needs (20 + 2.5 r) / (25 r) <= 0.95, a reference at least 0.941 of nominal.
 The project row ``span_top`` runs ``convert`` at 20 uA at every corner
 (``make span_top``). It runs outside CI, because a whole-circuit run at
-ss_cold took more than an hour there (section 3). A sign-off run with the
-row in it read a ones fraction of 0.898 at tt and 0.770 at ff_hot, against
-0.95. The specification allows
-no trim and the span is never narrowed, so three references were weighed:
+ss_cold took more than an hour there with Sparse 1.3 (section 3). A
+sign-off run with the row in it, on the first layout, read a ones fraction
+of 0.898 at tt and 0.770 at ff_hot, against 0.95. On the final design
+(``signoff sim`` of ``convert`` at 20 uA, three corners, first integrator
+extracted, KLU, section 2.22) it reads 0.895 at tt and 0.770 at ff_hot,
+and 1.000 at ss_cold: all 256 outputs after ready are ones and the bit
+never changes, so that run has no decision time. In that run one bias output
+also moved by 2.75 % between 1.5 us after the release and the end: the
+drop across the second integrator's copier source (vdda less ``sja``),
+whose integrator runs into its rail; the other six moved by less than
+0.01 %. The ``bias_startup`` row is judged at 6 uA, where the loop is in
+range. The
+specification allows no trim and the span is never narrowed, so three
+references were weighed:
 
 1. The present weak-inversion beta-multiplier on rsil, I = n U_T ln K / R,
    whose +3100 ppm/K cancels the PTAT slope: -14.7 % at ss_cold and +18.9 %
    at ff_hot (``bias_startup``, schematic), set by rsil's sheet spread of
    +-14 %.
-2. The same core on rppd (analysis, not simulated): its sheet spread is
-   +-10 %, still beyond 5.9 %, and its +170 ppm/K leaves the PTAT slope
-   uncancelled, about -21 % at -40 C.
+2. The same core on rppd: its sheet spread is +-10 %, still beyond 5.9 %,
+   and its +170 ppm/K leaves the PTAT slope uncancelled. Simulated with
+   ``xrc`` as rppd 0.5/21.02 um, sized for 10.02 uA at tt (``signoff sim``
+   of ``bias_startup`` on a copy of the bias with that one change, not
+   committed), the reference read 6.98 uA at ss_cold (-30.2 %) and
+   13.38 uA at ff_hot (+33.6 %), twice the spread of the rsil core.
 3. A switched-capacitor resistor, 1/(f C), on a MIM capacitor (analysis,
-   not simulated): the capacitor spreads by +-10 %, again beyond 5.9 %.
+   not simulated): the capacitor spreads by +-10 %, again beyond 5.9 %, and
+   like rppd it leaves the PTAT slope uncancelled (about -22 % at -40 C
+   from n U_T alone).
 
 No element of the kit spreads by less than 10 %, so the row stays listed in
 ``signoff/pending`` with its figure.
@@ -522,6 +537,123 @@ charge that the DAC delivers in its phase, not the current at one instant,
 so the row's criterion has to be restated for real loads before the bench
 is rebuilt. Until then ``decision_real_loads`` stays in
 ``signoff/pending`` and ``decision`` keeps its stand-in loads.
+
+2.21 The offset bench's bit from a comparator latch
+---------------------------------------------------
+
+``offset`` drove the DAC's bit and bit_b from ideal complementary sources
+with 0.2 ns edges, switched 0.2 ns after the external phi2 fell, which is
+earlier than the loop's latch, whose bit follows p2 by about 0.7 ns (review
+table, F14). The bench now sets the one-in-ten code with a comparator of its
+own whose latch drives the DAC as in the loop. Its input is forced to
++-5 uA, twelve times the sigma of the threshold in section 5, so the code
+is the same in every mismatch sample, and an ideal 10 uA sink stands in for
+its bias output. Hand-run at tt without mismatch on the netlists of
+``signoff sim`` (first integrator extracted), the reading at zero input moved
+from -0.150 % of span with the ideal drive to -0.193 % with the latch. Over
+the 30 fixed-seed samples (``signoff sim``, the latch's deck) it reads
+-1.19 to 0.82 % as mean less and plus 3 sigma, against the +-2 % limit. The
+extra comparator shifts the order of the mismatch draws, so these samples
+are not the same draws as those of the ideal-drive bench, and the two sets
+are compared only by their spread.
+
+2.22 Sparse 1.3 and KLU in the long decks
+-----------------------------------------
+
+Runs at ss_cold took two to seven times as long as at tt, and not for want
+of time points (section 3). In the sign-off run of the commit that widened
+the first integrator's memory switches, ``convert`` at 6 uA iterated
+769 676 times at ss_cold against 759 047 at tt, yet its transient analysis
+took 4 788 s against 2 110 s: Sparse 1.3 spent 2 756 s factoring at ss_cold
+against 245 s at tt (``rusage`` of those runs). KLU had been set aside
+because it failed the operating point of ``decision`` at ss_cold. With KLU
+in every deck (``signoff sim`` of the block benches at ss_cold) it still
+does, with a singular matrix at an internal node of a comparator device,
+and ``comparator_reset`` stalled (stopped after 10 minutes, against about
+4 with Sparse); the other block benches ran to their end. In the
+whole-circuit decks KLU works. The first 56 cycles of ``convert`` at 6 uA,
+hand-run on that sign-off run's netlists with one thread each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 16 14 24 12 12
+
+   * - Solver
+     - Corner
+     - Analysis (s)
+     - Factor (s)
+     - Decisions
+     - ready_us
+     - power_mw
+   * - Sparse 1.3
+     - ss_cold
+     - 1 765
+     - 984
+     - 55
+     - 2.39311
+     - 1.66362
+   * - KLU
+     - ss_cold
+     - 659
+     - 49
+     - the same 55
+     - 2.39311
+     - 1.66363
+   * - KLU
+     - tt
+     - 652
+     - 49
+     - 55
+     - 2.39308
+     - 2.16243
+
+``convert``, ``overload`` and ``int1_step`` therefore set ``.option klu``
+in the deck, and every other bench keeps Sparse; ``startup`` gains little
+(18 minutes at ss_cold with KLU against 20.5 with Sparse). ``int1_step``
+with KLU (``signoff sim``, first integrator extracted) against the same
+bench with Sparse in the sign-off run, settling and leak in %:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - KLU
+     - Sparse 1.3
+     - Time, KLU against Sparse (min)
+   * - tt
+     - 0.0237 / -0.0347
+     - 0.024 / -0.038
+     - 18 against 16, on a busier machine
+   * - ss_cold
+     - 0.0088 / -0.201
+     - 0.012 / -0.186
+     - 8 against 59
+   * - ff_hot
+     - 0.0294 / 0.312
+     - 0.030 / 0.312
+     - 18 against 15, on a busier machine
+
+The leak at ss_cold moves by 0.015 % of the state a cycle, about 2 nA on a
+15 uA state, which is the size of reltol 1e-4 on the copiers' currents; the
+figure is that uncertain with either solver, and the row's limit is 0.5 %.
+
+2.23 Recovery from an overload
+------------------------------
+
+``overload`` runs the loop without the sequencer: reset, 16 + 128 cycles
+at 10 uA (the un-overloaded reference), 300 cycles at 30 uA, and back to
+10 uA. The stated recovery time is 32 cycles (1.56 us); the mean of the
+128 outputs after it is compared with the reference. On the final design
+(``signoff sim`` of ``overload`` at three corners, first integrator
+extracted, KLU), it reads 0.977 % of span at tt, ss_cold and ff_hot,
+against 1 %. A window of 128 outputs resolves 25 uA / 128, which is
+0.977 % of span, so each corner differs from its reference by one output
+in 128, and two would fail. Sliding the window, every window that starts
+10 or more cycles after the light's return is within 1 % at tt, 6 or more
+at ss_cold and 2 or more at ff_hot. The row runs outside
+CI (``make overload``, about an hour a corner) and stands in
+``signoff/pending`` with these figures.
 
 3 Run time of each bench
 ========================

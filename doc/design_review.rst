@@ -190,9 +190,12 @@ come from the schematic netlists with estimated wire loads.
      - ``set xtrtol=7`` in every deck with an XSPICE device (``convert``,
        ``powerdown``, ``wakeup``), which restores the truncation tolerance of
        every other deck. Looser values were tried and stopped in the
-       photodiode's junction (design notes, section 2.15).
-     - Design notes, sections 2.15 and 3: full-length runs of the old and
-       the new deck, and the bench times of the sign-off run.
+       photodiode's junction (design notes, section 2.15). The runs at
+       ss_cold were still two to seven times as long as at tt, because
+       Sparse 1.3 spent most of them factoring; ``convert``, ``overload``
+       and ``int1_step`` now use KLU (design notes, section 2.22).
+     - Design notes, sections 2.15, 2.22 and 3: full-length runs of the old
+       and the new deck, and the bench times of the sign-off runs.
    * - F2
      - The reference's start-up is armed only by pd_a, so a VDDA ramp with
        pd low, or VDDA rising before VDDD, leaves it off for good.
@@ -285,5 +288,5 @@ come from the schematic netlists with estimated wire loads.
    * - F14
      - ``decision`` and ``offset`` used ideal loads and drivers.
      - Medium
-     - Not yet built. A deck with the real integrators, dump copier and second integrator's copy, and DAC copies held at each code on the same lead voltages, read 1.5 to 4.6 ns at tt from the fall of p2 to 0.1 % of the held copy, 1.9 to 2.4 ns even where the bit did not change, because the leads step when p1 rises (design notes, section 2.20). The row's criterion has to be restated for real loads first, so ``decision`` keeps its stand-in loads and ``offset`` its ideal bit drive until then.
-     - Listed in ``signoff/pending`` (``decision_real_loads``, ``offset_latch_drive``).
+     - ``offset``: the DAC's bit now comes from a comparator latch of its own, its input forced to +-5 uA; at tt without mismatch the reading moved from -0.150 % to -0.193 % of span (design notes, section 2.21). ``decision``: not yet built. A deck with the real integrators, dump copier and second integrator's copy, and DAC copies held at each code on the same lead voltages, read 1.5 to 4.6 ns at tt from the fall of p2 to 0.1 % of the held copy, 1.9 to 2.4 ns even where the bit did not change, because the leads step when p1 rises (design notes, section 2.20). The row's criterion has to be restated for real loads first, so ``decision`` keeps its stand-in loads until then.
+     - ``offset`` (30 samples at tt); ``decision_real_loads`` is listed in ``signoff/pending``.

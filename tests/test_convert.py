@@ -27,27 +27,27 @@ def waves(ones_first, count=310, extra_before=0, ready_edge=49):
     return time, dout, ready, clk
 
 
-def loop_waves(time, count=310, delay=0.6e-9, late=None, vdda=3.3):
+def loop_waves(time, count=310, delay=0.6e-9, late=None, vdda=3.3, held=False):
     """phi2 falls 12 ns before each clk edge; the bit toggles after each fall,
-    delay later, or late[1] later in cycle late[0]."""
+    delay later, or late[1] later in cycle late[0]; held keeps it high."""
     phi2 = np.zeros_like(time)
     bit = np.zeros_like(time)
     level = 0.0
     for k in range(1, count + 1):
         fall = T0 + k * PERIOD - 12e-9
         phi2[(time >= fall - 23.4e-9) & (time < fall)] = vdda
-        level = vdda - level
+        level = vdda if held else vdda - level
         wait = late[1] if late is not None and k == late[0] else delay
         bit[time >= fall + wait] = level
     return phi2, bit
 
 
-def prepare(folder, iin, ones_first, delay=0.6e-9, late=None, **options):
+def prepare(folder, iin, ones_first, delay=0.6e-9, late=None, held=False, **options):
     time, dout, ready, clk = waves(ones_first, **options)
     np.savetxt(folder / "convert_out.txt",
                np.column_stack([time, dout, time, ready, time, clk]))
     np.savetxt(folder / "convert_params.txt", [[iin, PERIOD, T0, VDDD]])
-    phi2, bit = loop_waves(time, delay=delay, late=late)
+    phi2, bit = loop_waves(time, delay=delay, late=late, held=held)
     np.savetxt(folder / "convert_bit.txt", np.column_stack([time, phi2, time, bit]))
 
 
@@ -131,4 +131,23 @@ def test_slow_decision_before_ready_is_ignored(run_folder, capsys):
 def test_missing_bit_file_fails(run_folder):
     prepare(run_folder, 6e-6, lambda n: 1 if n < 87 else 0)
     (run_folder / "convert_bit.txt").unlink()
+    assert convert.main() == 1
+
+
+def test_held_bit_gives_the_code_but_no_decision_time(run_folder, capsys):
+    # 20 uA above the DAC's top level: every output is a one and the bit
+    # never changes, so the code is printed and the decision time is not
+    prepare(run_folder, 20e-6, lambda n: 1, held=True)
+    assert convert.main() == 0
+    result = figures(capsys)
+    assert result["ones_fraction"] == 1.0
+    assert result["bit_changes"] == 0
+    assert "decide_max_ns" not in result
+
+
+def test_p2_that_never_falls_fails(run_folder):
+    prepare(run_folder, 6e-6, lambda n: 1 if n < 87 else 0)
+    data = np.loadtxt(run_folder / "convert_bit.txt")
+    data[:, 1] = 0.0
+    np.savetxt(run_folder / "convert_bit.txt", data)
     assert convert.main() == 1

@@ -99,8 +99,8 @@ The limits are the specification's, except in the rows marked "project".
 | reset_retiming (project) | 1 | 1 | 1 | 1 | schematic | CI |
 | shifter_delay (project) | <= 5 ns | 0.63 | 0.84 | 0.53 | schematic | CI |
 | shifter_static_current (project) | <= 100 nA | 2.2 | 1.4 | 31.5 | schematic | CI |
-| span_top, ones at 20 uA (project, outside CI) | <= 0.95 | 0.898 | unmet | 0.770 | schematic | make span_top, first layout |
-| overload_recovery, 32 cycles (project, outside CI) | <= 1 % of span | 0.977 | not finished unmet | 0.977 | schematic | make overload |
+| span_top, ones at 20 uA (project, outside CI) | <= 0.95 | 0.895 | 1.000 unmet | 0.770 | schematic | make span_top |
+| overload_recovery, 32 cycles (project, outside CI) | <= 1 % of span | 0.977 | 0.977 | 0.977 | schematic | make overload |
 
 The first integrator's leak is judged on its extracted layout, where y's
 parasitic capacitance and the wider memory switches set it (design notes,
