@@ -13,8 +13,9 @@ comparator's latched bit, both VDDA levels) gives decide_max_ns: over the
 kept outputs, the longest time from a fall of p2 to a change of the bit,
 taken for every change of the bit, so a late flip of a slow decision counts
 in full. Where the bit never changes (an input above the DAC's top level
-holds it), the code is printed and decide_max_ns is not. The phase gate delays p1 as much as p2, so p1 rises 1 ns after
-p2 falls, as phi1 does after phi2.
+holds it), the code is printed and decide_max_ns is not. The phase gate
+delays p1 as much as p2, so p1 rises 1 ns after p2 falls, as phi1 does
+after phi2.
 """
 import os
 import sys

@@ -451,8 +451,8 @@ linear in the state and came from the layout. Three changes followed.
 
 3. Circuit, wider switches. The memory switches and their full-size
    dummies went from 0.6 to 1.2 um (about 5 k by hand instead of 10 k
-   into 0.38 pF). ``int1_step`` (``signoff sim``, extracted, third layout)
-   reads -0.038 % at tt, -0.186 % at ss_cold and 0.312 % at ff_hot, the
+   into 0.38 pF). ``int1_step`` (``signoff sim``, extracted, third layout,
+   Sparse 1.3; section 2.22 gives the figures with KLU) reads -0.038 % at tt, -0.186 % at ss_cold and 0.312 % at ff_hot, the
    worse sign each, with settling errors of 0.024, 0.012 and 0.030 %.
    ``int1_leak`` is met at every corner and leaves ``signoff/pending``.
 
@@ -516,7 +516,7 @@ No element of the kit spreads by less than 10 %, so the row stays listed in
 ``signoff/pending`` with its figure.
 
 2.20 DAC settling into the real loads (open)
--------------------------------------------
+--------------------------------------------
 
 The ``decision`` bench still steers the DAC into an ideal 1.0 V node and
 drives the comparator from a PWL current (review table, F14). A trial deck
@@ -607,6 +607,43 @@ hand-run on that sign-off run's netlists with one thread each:
      - 2.39308
      - 2.16243
 
+The full-length runs agree as well. ``convert`` at 6 uA in the sign-off
+runs of ``.ci/run`` before (Sparse 1.3) and after (KLU) the change, on the
+same netlists:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 18 18 20
+
+   * - Corner
+     - ones, Sparse / KLU
+     - ready_us
+     - bias_error_pct, Sparse / KLU
+     - decide_max_ns, Sparse / KLU
+     - time, Sparse / KLU (min)
+   * - tt
+     - 87 / 87
+     - 2.39308, both
+     - 0.00406 / 0.00410
+     - 0.6908 / 0.6908
+     - 35.2 / 30.9
+   * - ss_cold
+     - 97 / 97
+     - 2.39311, both
+     - 0.00337 / 0.00337
+     - 0.7564 / 0.7564
+     - 79.9 / 30.0
+   * - ff_hot
+     - 77 / 77
+     - 2.39302, both
+     - 0.00284 / 0.00284
+     - 0.6442 / 0.6442
+     - 35.5 / 29.6
+
+The runs at 1, 10 and 19 uA at tt kept their 36, 128 and 219 ones. The
+ones agree exactly, well within the one in 256 allowed, and the decision
+time is the same to four digits.
+
 ``convert``, ``overload`` and ``int1_step`` therefore set ``.option klu``
 in the deck, and every other bench keeps Sparse; ``startup`` gains little
 (18 minutes at ss_cold with KLU against 20.5 with Sparse). ``int1_step``
@@ -635,8 +672,11 @@ bench with Sparse in the sign-off run, settling and leak in %:
      - 18 against 15, on a busier machine
 
 The leak at ss_cold moves by 0.015 % of the state a cycle, about 2 nA on a
-15 uA state, which is the size of reltol 1e-4 on the copiers' currents; the
-figure is that uncertain with either solver, and the row's limit is 0.5 %.
+15 uA state, the size of reltol 1e-4 on the copiers' currents. The same
+deck hand-run with KLU at reltol 1e-5 on the netlists of the KLU run took
+35 minutes and read 0.0104 / -0.186, Sparse's figures at 1e-4, so KLU's
+run at 1e-4 carries about 0.015 % of numerical error in the leak at
+ss_cold. That is 3 % of the row's 0.5 % limit, and the bench keeps 1e-4.
 
 2.23 Recovery from an overload
 ------------------------------
@@ -784,7 +824,8 @@ ss_cold against 158 415 at tt, but Sparse factored its matrix with 16 948
 fill-ins against 2 933, and factoring took 3 432 s against 294 s. The pivot
 order is chosen once, at the cold power-down state, where most devices
 barely conduct. KLU (``option klu``), whose ordering follows the structure,
-failed the operating point of ``decision`` at ss_cold, so Sparse stays. The
+failed the operating point of ``decision`` at ss_cold, so Sparse stayed
+(section 2.22 gives where KLU is used now). The
 run shared the machine with up to three other simulations, and the whole
 sign-off had not finished after 115 minutes, most of it spent in the
 whole-circuit runs at ss_cold. The 20 uA runs of ``span_top`` were
@@ -864,6 +905,78 @@ sets the length of the sign-off. In the earlier run the cause was the
 fill-in of Sparse's pivot order at the cold power-down state, described
 above; this run's ``rusage`` figures were not read again. The sign-off's
 wall time of 85 minutes stays above the 40-minute target.
+
+``.ci/run`` of the commit that moved ``convert``, ``overload`` and
+``int1_step`` to KLU (section 2.22) took 4 405 s (73.4 minutes) on a clean
+clone with an empty HOME, build and tests included; ``signoff run`` of the
+modulator took 4 005 s (66.8 minutes) of it, and nothing else ran on the
+machine. Bench times, as wall time from each run's deck to its last
+log, in minutes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Bench
+     - tt (min)
+     - ss_cold (min)
+     - ff_hot (min)
+     - Remark
+   * - convert
+     - 30.9
+     - 30.0
+     - 29.6
+     - KLU; tt at 1, 10 and 19 uA: 28.7, 29.1 and 28.9
+   * - int1_step
+     - 14.2
+     - 15.3
+     - 13.5
+     - KLU
+   * - startup
+     - 8.3
+     - 23.6
+     - 8.6
+     - Sparse
+   * - input_loop
+     - 3.7
+     - 14.1
+     - 3.3
+     -
+   * - int1_loop
+     - 1.5
+     - 6.4
+     - 1.6
+     -
+   * - int2_loop
+     - 1.7
+     - 5.6
+     - 1.5
+     -
+   * - comparator_reset
+     - 1.3
+     - 4.7
+     - 1.4
+     -
+   * - decision
+     - 2.5
+     - 3.4
+     - 2.6
+     -
+   * - offset
+     - 2.6 to 3.9 a sample
+     - -
+     - -
+     - 30 samples, comparator latch as the DAC's driver
+
+``convert`` at ss_cold now takes 30 minutes instead of 80, which is still
+above the 20-minute target for one thread. The sign-off's critical path is
+now its order: ``signoff run`` starts the benches in the order of the rows
+that use them, so ``startup``, whose first row comes after the locked rows,
+started 43 minutes into the run, when the ``convert`` runs had freed their
+cores, and its 23.6 minutes at ss_cold ended the run. The sign-off's wall
+time of 67 minutes stays above the 40-minute target. The long decks alone
+(``convert`` 30 minutes, ``startup`` 24 at ss_cold) would fit 40 minutes
+if they started first.
 
 4 Crossings
 ===========

@@ -64,8 +64,8 @@ simulates it extracted from its layout. The other blocks are simulated on
 their schematics with estimated wire loads. The table gives each row's
 figures, the view of the block that the row names, and the run that made
 them. "CI" is `signoff run signoff/modulator.toml` as `.ci/run` called it on
-a clean clone of the commit that widened the first integrator's memory
-switches; "make" is the named make target outside CI on the netlists that
+a clean clone of the commit that moved the long whole-circuit decks to the
+KLU solver; "make" is the named make target outside CI on the netlists that
 the row gives. A dash is a corner at which the row is not judged.
 "schematic" in the View column means that the row's own block is on its
 schematic; the whole-circuit rows simulate the first integrator extracted
@@ -76,8 +76,8 @@ The limits are the specification's, except in the rows marked "project".
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |-----|-------|----|---------|--------|------|-----|
-| int1_settling, error after one phase | <= 0.25 % | 0.024 | 0.012 | 0.030 | extracted | CI |
-| int1_leak, state lost a cycle (worse sign) | <= 0.5 % | -0.038 | -0.186 | 0.312 | extracted | CI |
+| int1_settling, error after one phase | <= 0.25 % | 0.024 | 0.009 | 0.029 | extracted | CI |
+| int1_leak, state lost a cycle (worse sign) | <= 0.5 % | -0.035 | -0.201 | 0.312 | extracted | CI |
 | int1_stability, overshoot | <= 10 % | 0 | 0.0001 | 0 | extracted | CI |
 | int2_stability, overshoot | <= 10 % | 0.10 | 0 | 0.24 | schematic | CI |
 | input_stability, overshoot (0 and 19 uA) | <= 10 % | 7.54 | 4.26 | 9.26 | schematic | CI |
@@ -86,7 +86,7 @@ The limits are the specification's, except in the rows marked "project".
 | conversion at 6 uA | <= 6 % of span | 0.02 | 4.86 | 4.90 | schematic | CI |
 | conversion_typical at 1, 10, 19 uA | <= 2 % of span | 0.08, 0.00, 0.57 | - | - | schematic | CI |
 | active_power at 1, 10, 19 uA | <= 3.2 mW | 2.14, 2.17, 2.18 | - | - | schematic | CI |
-| offset, 3 sigma of 30 samples | -2 to 2 % of span | -0.16 +- 0.99 | - | - | schematic | CI |
+| offset, 3 sigma of 30 samples | -2 to 2 % of span | -0.19 +- 1.00 | - | - | schematic | CI |
 | decision_in_loop, worst (project) | <= 1.1 ns | 0.691 | 0.756 | 0.644 | schematic | CI |
 | powerdown_current | <= 2 uA | 0.0012 | 0.00029 | 0.061 | schematic | CI |
 | startup_any_state, error 1.5 us after the supply (project) | <= 1 % | 0.0084 | 0.0037 | 0.0063 | schematic | CI |
@@ -120,8 +120,8 @@ kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed
 off.
 
 The main job builds the sequencer and the first integrator's layout, and runs the whole circuit converting
-6 uA at the typical corner, printing its figures (about 23 minutes on
-one core; `IIN=10e-6` sets another input):
+6 uA at the typical corner, printing its figures (about 30 minutes of one
+core; `IIN=10e-6` sets another input):
 
     make convert
 
