@@ -488,7 +488,11 @@ of 0.898 at tt and 0.770 at ff_hot, against 0.95. On the final design
 (``signoff sim`` of ``convert`` at 20 uA, three corners, first integrator
 extracted, KLU, section 2.22) it reads 0.895 at tt and 0.770 at ff_hot,
 and 1.000 at ss_cold: all 256 outputs after ready are ones and the bit
-never changes, so that run has no decision time. In that run one bias output
+never changes, so that run has no decision time. ``convert.py`` first
+refused such a run outright ("the bit never changed after ready") and
+printed no code at all; it now prints the code and leaves only
+``decide_max_ns`` unprinted, so the decision row reads as not measured and
+the ones fraction stands (two tests cover it). In that run one bias output
 also moved by 2.75 % between 1.5 us after the release and the end: the
 drop across the second integrator's copier source (vdda less ``sja``),
 whose integrator runs into its rail; the other six moved by less than
@@ -572,7 +576,8 @@ does, with a singular matrix at an internal node of a comparator device,
 and ``comparator_reset`` stalled (stopped after 10 minutes, against about
 4 with Sparse); the other block benches ran to their end. In the
 whole-circuit decks KLU works. The first 56 cycles of ``convert`` at 6 uA,
-hand-run on that sign-off run's netlists with one thread each:
+hand-run on that sign-off run's netlists (first integrator extracted, the
+other blocks schematic) with one thread each:
 
 .. list-table::
    :header-rows: 1
@@ -977,6 +982,11 @@ cores, and its 23.6 minutes at ss_cold ended the run. The sign-off's wall
 time of 67 minutes stays above the 40-minute target. The long decks alone
 (``convert`` 30 minutes, ``startup`` 24 at ss_cold) would fit 40 minutes
 if they started first.
+
+``.ci/run`` of the next commit, which changed only the docs and one
+docstring, took 3 846 s (64.1 minutes) on a clean clone with an empty
+HOME, and its ``signoff run`` of the modulator 3 528 s (58.8 minutes), with
+every figure the same as in the run above.
 
 4 Crossings
 ===========
