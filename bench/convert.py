@@ -18,10 +18,12 @@ delays p1 as much as p2, so p1 rises 1 ns after p2 falls, as phi1 does
 after phi2.
 """
 import os
+import pathlib
 import sys
 
 import numpy as np
 
+DECK = pathlib.Path("bench/convert.sp")
 SPAN = 20e-6
 DAC_FULL = 25e-6
 DAC_LOW = 2.5e-6
@@ -76,8 +78,8 @@ def decision_times(time, phi2, bit, start):
     return changes[valid] - falls[last_fall[valid]]
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+def measure(folder):
+    """Prints the transistors' figures from the files of a convert run."""
     try:
         params = np.loadtxt(os.path.join(folder, "convert_params.txt"))
         data = np.loadtxt(os.path.join(folder, "convert_out.txt"), ndmin=2)
@@ -108,6 +110,18 @@ def main():
         return 0
     print(f"decide_max_ns = {delays.max() * 1e9:.4f}")
     return 0
+
+
+def main():
+    import spice
+
+    iin = float(os.environ.get("SIGNOFF_IIN", "6e-6"))
+    try:
+        spice.simulate(DECK, "convert", params={"iin": iin})
+    except spice.SimulationError as error:
+        print(f"convert.py: {error}", file=sys.stderr)
+        return 1
+    return measure(spice.run_folder())
 
 
 if __name__ == "__main__":

@@ -59,7 +59,7 @@ def figures(capsys):
 def test_exact_code(run_folder, capsys):
     # 87 ones in 256 decode to 25 uA x 87/256 - 2.5 uA = 5.996 uA
     prepare(run_folder, 6e-6, lambda n: 1 if n < 87 else 0)
-    assert convert.main() == 0
+    assert convert.measure(run_folder) == 0
     result = figures(capsys)
     assert result["ones"] == 87
     assert result["ones_fraction"] == pytest.approx(87 / 256, abs=1e-5)
@@ -69,22 +69,22 @@ def test_exact_code(run_folder, capsys):
 
 def test_outputs_after_the_window_are_ignored(run_folder, capsys):
     prepare(run_folder, 10e-6, lambda n: 1 if n % 2 == 0 or n >= 256 else 0)
-    convert.main()
+    convert.measure(run_folder)
     assert figures(capsys)["ones"] == 128
 
 
 def test_first_kept_output_counts(run_folder, capsys):
     prepare(run_folder, 0.0, lambda n: 1 if n == 0 else 0)
-    convert.main()
+    convert.measure(run_folder)
     assert figures(capsys)["ones"] == 1
 
 
 def test_error_is_a_distance(run_folder, capsys):
     prepare(run_folder, 19e-6, lambda n: 1 if n < 200 else 0)
-    convert.main()
+    convert.measure(run_folder)
     low = figures(capsys)["error_pct"]
     prepare(run_folder, 19e-6, lambda n: 1 if n < 210 else 0)
-    convert.main()
+    convert.measure(run_folder)
     high = figures(capsys)["error_pct"]
     assert low > 0 and high > 0
     assert low == pytest.approx(100 * abs(25 * 200 / 256 - 2.5 - 19) / 20, abs=1e-4)
@@ -93,23 +93,23 @@ def test_error_is_a_distance(run_folder, capsys):
 
 def test_too_few_outputs_fail(run_folder):
     prepare(run_folder, 6e-6, lambda n: 0, count=200)
-    assert convert.main() == 1
+    assert convert.measure(run_folder) == 1
 
 
 def test_no_ready_fails(run_folder):
     prepare(run_folder, 6e-6, lambda n: 0, ready_edge=10 ** 6)
-    assert convert.main() == 1
+    assert convert.measure(run_folder) == 1
 
 
 def test_missing_file_fails(run_folder):
     prepare(run_folder, 6e-6, lambda n: 0)
     (run_folder / "convert_out.txt").unlink()
-    assert convert.main() == 1
+    assert convert.measure(run_folder) == 1
 
 
 def test_decision_time(run_folder, capsys):
     prepare(run_folder, 6e-6, lambda n: 1 if n < 87 else 0, delay=0.8e-9)
-    assert convert.main() == 0
+    assert convert.measure(run_folder) == 0
     result = figures(capsys)
     assert result["decide_max_ns"] == pytest.approx(0.8, abs=0.21)
     assert result["bit_changes"] > 250
@@ -118,27 +118,27 @@ def test_decision_time(run_folder, capsys):
 def test_late_flip_sets_the_decision_time(run_folder, capsys):
     # one slow decision after ready sets the figure
     prepare(run_folder, 6e-6, lambda n: 1 if n < 87 else 0, late=(120, 4e-9))
-    assert convert.main() == 0
+    assert convert.measure(run_folder) == 0
     assert figures(capsys)["decide_max_ns"] == pytest.approx(4.0, abs=0.21)
 
 
 def test_slow_decision_before_ready_is_ignored(run_folder, capsys):
     prepare(run_folder, 6e-6, lambda n: 1 if n < 87 else 0, late=(20, 4e-9))
-    assert convert.main() == 0
+    assert convert.measure(run_folder) == 0
     assert figures(capsys)["decide_max_ns"] < 1.0
 
 
 def test_missing_bit_file_fails(run_folder):
     prepare(run_folder, 6e-6, lambda n: 1 if n < 87 else 0)
     (run_folder / "convert_bit.txt").unlink()
-    assert convert.main() == 1
+    assert convert.measure(run_folder) == 1
 
 
 def test_held_bit_gives_the_code_but_no_decision_time(run_folder, capsys):
     # 20 uA above the DAC's top level: every output is a one and the bit
     # never changes, so the code is printed and the decision time is not
     prepare(run_folder, 20e-6, lambda n: 1, held=True)
-    assert convert.main() == 0
+    assert convert.measure(run_folder) == 0
     result = figures(capsys)
     assert result["ones_fraction"] == 1.0
     assert result["bit_changes"] == 0
@@ -150,4 +150,4 @@ def test_p2_that_never_falls_fails(run_folder):
     data = np.loadtxt(run_folder / "convert_bit.txt")
     data[:, 1] = 0.0
     np.savetxt(run_folder / "convert_bit.txt", data)
-    assert convert.main() == 1
+    assert convert.measure(run_folder) == 1
