@@ -8,11 +8,11 @@ CONFIG   := signoff/modulator.toml
 CORNER   ?= tt
 JOBS     ?= 4
 BENCHES  := int1_step int1_loop int2_loop input_loop offset bias_startup \
-            decision shifters wakeup convert powerdown input_tone
+            decision shifters wakeup convert powerdown input_tone logic flow
 
 .PHONY: all convert overload span_top comparator_threshold crossings test deps signoff pending clean $(BENCHES)
 
-all: deps build/sequencer.vvp build/layout/integrator1.gds
+all: deps sequencer build/layout/integrator1.gds
 
 # drawn first integrator, and the picture of it in doc/
 .PHONY: layout
