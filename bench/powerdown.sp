@@ -15,24 +15,31 @@ xclk  phi1 phi2 clk pd 0 clockgen t0=1 tper={tper}
 .include bench/photodiode.sp
 xpd   vdda iin photodiode i0=0
 
-* modulator and sequencer
+* modulator
 .include circuit/modulator.sp
 xdut  vdda vddd 0 iin phi1 phi2 pd int_reset bit_d modulator
-.include bench/sequencer.sp
-.model sequencer_model d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/sequencer.vvp"] delay=0.1n
-xseq  vddd 0 clk pd bit_d int_reset ready dout sequencer_cosim
+
+* routed sequencer as kit cells, built by make from the flow's netlist
+* Its own branch of VDDD shows the logic's share of the current.
+.include build/flow/sequencer.sp
+vlogic vddd vddd_logic 0
+xseq  vddd_logic 0 clk pd bit_d int_reset ready dout sequencer_gates
+
+cw_ready ready 0 20f ; est. wire
+cw_dout  dout  0 20f ; est. wire
 
 .control
-save i(vdda) i(vddd)
-
-* normal truncation tolerance, which the d_cosim device would force to 1
-set xtrtol=7
+save i(vdda) i(vddd) i(vlogic)
 tran 1n 2u
+
 * averaged over the last microsecond, after the start-up transient of the run
-meas tran ia avg i(vdda) from=1u to=2u
-meas tran id avg i(vddd) from=1u to=2u
-let idd_ua = -(ia + id) * 1e6
+meas tran ia avg i(vdda)   from=1u to=2u
+meas tran id avg i(vddd)   from=1u to=2u
+meas tran il avg i(vlogic) from=1u to=2u
+let idd_ua   = -(ia + id) * 1e6
+let logic_ua = il * 1e6
 echo "idd_ua = $&idd_ua"
+echo "logic_ua = $&logic_ua"
+rusage all
 .endc
 .end
