@@ -1099,3 +1099,148 @@ spread with the hysteresis, about 1.5 uA, is 12 % of the 12.5 uA DAC step
 into the second integrator. Its cost in headroom and SNDR is a question for
 the model of the next step, which is not built yet; no whole-circuit run
 has been made with comparator mismatch.
+
+6 Sequencer
+===========
+
+The sequencer's RTL (``logic/sequencer.sv``) is unchanged. Its bench, reset
+test, flow and gate-level netlist are described below. The figures of this
+section come from ``signoff sim`` runs of the named bench (``logic`` and
+``flow`` have no corners; ``powerdown`` at the named corner, analog blocks
+on their schematics except the extracted first integrator).
+
+6.1 Bench and views
+-------------------
+
+``bench/logic_tb.sv`` drives the sequencer and the real-number model of the
+loop (the plan's ideal loop, no noise, 6 uA) as the chip's clock generator
+does, with clk held low while pd is high. It checks five wake-ups, each over
+100 counted edges, with the checks listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Check
+     - Holds
+   * - entry
+     - int_reset high, ready and dout low within 1 ns of pd rising
+   * - reset_edges
+     - int_reset high at counted edges 1 to 32 and low from edge 33
+   * - ready_edge
+     - ready low up to edge 49 and high from the edge after
+   * - dout_held
+     - dout low up to edge 49
+   * - first_kept
+     - dout after each edge from 49 on equals the decision registered on
+       that edge, so the first kept output is the seventeenth decision
+   * - decisions_vary
+     - the kept decisions hold both levels, so a slip of one edge shows
+
+The five wake-ups are: from power-up with the first edge one period after
+pd falls (the far end of the window), from pd asserted in the middle of a
+conversion with the chip's own release (pd 0.1 ns after the free-running
+edge), from a release 1 ns before the first edge (the near end), from a
+10 ns pulse of pd while the count runs, and from a 2 ns pulse after ready,
+the clock running through both pulses. ``bench/logic.py`` runs the bench in
+Icarus on the RTL and on the flow's routed netlist with the kit's Verilog
+cell models (``-gno-specify``, because Icarus cannot read the models'
+specify blocks), and adds up the failed checks and the outputs that were
+ever unknown after reset was applied.
+
+The RTL's asynchronous reset is written as an edge, which every RTL
+simulator honours only on an event, so a pd that is high from time 0 leaves
+every register unknown (section 2.3). An RTL run with pd high from time 0
+gave 3 unknown outputs and 6 failed checks. The kit's flip-flop models reset on the level,
+as the silicon does, and their gates carry an unknown from bit_d into the
+dout register where the RTL's ``keep & bit_d`` hides it. The reset test
+therefore keeps pd high from time 0 on the gate-level netlist only, and the
+RTL run dips pd at 1 ns as the whole-circuit benches do. All 93 checks of
+the three runs pass and no output is ever unknown. A copy of the project
+with ready one edge early (``tests/faults/sequencer_ready_early.patch``,
+rebuilt by ``make sequencer``) fails 30 checks, ready_edge and dout_held in
+each wake-up of each run.
+
+6.2 Release window
+------------------
+
+The first clk edge may follow the fall of pd by 1 ns to one period. The
+flow uses ``sg13g2_dfrbpq_1``, whose recovery time in the kit's slow
+Liberty is at most 0.80 ns over its table (0.24 ns at the slews of the
+routed block). The SDC puts the fall of pd 1 ns before a clk edge, so the
+flow times every flip-flop's recovery through the pd buffer tree, which
+leaves 0.561 ns at the slow corner and 0.822 ns at the fast one. The bench
+checks both ends of the window in logic. A release inside the recovery time
+is outside the interface and is not simulated, because Icarus ignores the
+models' timing checks.
+
+6.3 Flow
+--------
+
+``flow/flow.py`` runs the stock OpenROAD flow of ``FLOW_HOME`` on the
+sequencer (``flow/config.mk``, ``flow/sequencer.sdc``) with two cores and
+a fixed seed, times the routed block with each of the slow and fast
+libraries loaded alone, with the flow's parasitics and the SDC's 5 %
+derate, and counts the router's violations, the antenna violations and the
+kit's minimal KLayout DRC. The DRC's density rules (Activ, GatPoly, Metal1
+to Metal5 and TopMetal) are left out of the count, since they hold for a
+chip after its fill and a 110 um block cannot meet them. The block has
+46 cells. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - slow
+     - fast
+   * - worst setup or recovery slack (ns)
+     - 0.561
+     - 0.822
+   * - worst hold or removal slack (ns)
+     - 0.457
+     - 0.191
+   * - router, antenna and DRC violations
+     - 0
+     - 0
+
+Without the derate the worst slack at the slow corner reads 0.593 ns
+instead of 0.561 ns, so the derate reaches the timing. The flow took
+1.35 minutes of wall time, 1.5 minutes of CPU. ``make all`` runs it once
+more into ``build/flow`` for the gate-level views.
+
+6.4 Logic in the power-down current
+-----------------------------------
+
+``powerdown`` now runs the routed netlist of the sequencer, written as a
+subcircuit of kit cells by ``flow/netlist.py`` (``build/flow/sequencer.sp``),
+from its own branch of VDDD. signoff supplies all 15 kinds of cell in it
+from the kit's SPICE netlist, as transistors (checked in ``cells.spice`` of
+the run folder against the kit's file). The currents are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - powerdown.idd_ua (uA)
+     - 0.0080
+     - 0.00088
+     - 0.391
+   * - of it the sequencer (uA)
+     - 0.0073
+     - 0.00061
+     - 0.359
+   * - transient analysis (s)
+     - 36.8
+     - 58.7
+     - 25.3
+
+The sequencer's leakage is 0.36 uA at ff_hot, above the plan's 0.2 uA for
+the logic, and the row's 2 uA is met with 1.6 uA to spare. With the
+sequencer in d_cosim the same bench had read 0.0012, 0.00029 and
+0.061 uA.

@@ -77,8 +77,11 @@ run.
      - Medium
      - The clock generator holds phi1, phi2 and clk low while pd is high,
        and ``phase_gate`` gates both phases with pd_a as well.
-     - ``powerdown_current`` (``powerdown``, clocks stopped). Leakage of the
-       synthesised sequencer from kit cells: not yet built.
+     - ``powerdown_current`` (``powerdown``, clocks stopped), with the
+       sequencer's routed netlist as kit cells on its own VDDD branch: 0.0080,
+       0.00088 and 0.391 uA at tt, ss_cold and ff_hot, of which the
+       sequencer draws 0.0073, 0.00061 and 0.359 uA (``signoff sim``; design
+       notes, section 6.4).
    * - R7
      - A floating iin rises to VDDA + 0.31 V under light in power-down.
      - Medium
@@ -261,9 +264,14 @@ come from the schematic netlists with estimated wire loads.
      - The sequencer's release of pd against the next clk edge can break
        the flip-flops' recovery time.
      - Low
-     - An interface window from the recovery time to one period, checked at
-       both ends by the logic bench.
-     - Not yet built: the logic bench stands in ``signoff/pending``.
+     - An interface window from 1 ns to one period, stated in the README.
+       The flip-flop that the flow uses (sg13g2_dfrbpq_1) has a recovery time
+       of at most 0.80 ns in the kit's slow Liberty, and the SDC puts the
+       release 1 ns before the first edge, so the flow times it through the
+       pd buffers.
+     - ``flow_setup`` (recovery slack 0.561 ns at slow, 0.822 ns at fast) and
+       ``logic_bench`` (releases 1 ns and one period before the first edge);
+       design notes, section 6.2.
    * - F11
      - The second integrator's conveyor leaves saturation inside the span,
        so x2 follows the state and with it the first integrator's copy.
@@ -284,7 +292,9 @@ come from the schematic netlists with estimated wire loads.
      - The wake-up rows could not see ready one edge early.
      - Medium
      - bit_d holds 1 0 1 0 1 1 0 1 1 0 0 1 0 1 1 0 on counted edges 44 to 59, so a kept output one edge early or late fails ``first_kept_output``, and the project row ``ready_edge`` holds ready within 49 periods plus or minus 1 ns.
-     - ``first_kept_output`` and ``ready_edge`` (``wakeup``).
+     - ``first_kept_output`` and ``ready_edge`` (``wakeup``), and
+       ``logic_bench``, which the planted fault ``sequencer_ready_early``
+       (ready one edge early) fails in 30 checks.
    * - F14
      - ``decision`` and ``offset`` used ideal loads and drivers.
      - Medium

@@ -51,7 +51,10 @@ have the pins listed in the following table.
 | dout      | sequencer | output    | VDDD   | 1-bit stream, 0 until ready                   |
 
 The chip registers pd on the free-running clock from which clk is gated, and
-the first clk edge must follow the fall of pd by at most one period. The
+the first clk edge must follow the fall of pd by at least 1 ns and at most
+one period. The lower bound covers the recovery time of the sequencer's
+flip-flops (sg13g2_dfrbpq_1, at most 0.80 ns in the kit's slow Liberty)
+through its pd buffers, and the flow times it (design notes, section 6.2). The
 supplies may come up in any order and with pd in either state: the reference
 starts from its zero-current state after any ramp or dip of VDDA. While pd
 is high the clock generator holds phi1, phi2 and clk low. The decoded input
@@ -67,9 +70,12 @@ them. "CI" is `signoff run signoff/modulator.toml` as `.ci/run` called it on
 a clean clone of the commit that moved the long whole-circuit decks to the
 KLU solver; "make" is the named make target outside CI on the netlists that
 the row gives. A dash is a corner at which the row is not judged.
-"schematic" in the View column means that the row's own block is on its
-schematic; the whole-circuit rows simulate the first integrator extracted
-as well. The offset row gives the mean and 3 sigma of its 30 samples.
+"sim" is `signoff sim signoff/modulator.toml BENCH` at each corner on the
+commit that added the sequencer's flow. "schematic" in the View column
+means that the row's own block is on its schematic; the whole-circuit rows
+simulate the first integrator extracted as well. "logic" is the
+sequencer's RTL and its routed netlist in Icarus, and "routed" the flow's
+own parasitics of the routed sequencer. The offset row gives the mean and 3 sigma of its 30 samples.
 
 The limits are the specification's, except in the rows marked "project".
 "unmet" marks a row that stands in `signoff/pending`.
@@ -88,7 +94,7 @@ The limits are the specification's, except in the rows marked "project".
 | active_power at 1, 10, 19 uA | <= 3.2 mW | 2.14, 2.17, 2.18 | - | - | schematic | CI |
 | offset, 3 sigma of 30 samples | -2 to 2 % of span | -0.19 +- 1.00 | - | - | schematic | CI |
 | decision_in_loop, worst (project) | <= 1.1 ns | 0.691 | 0.756 | 0.644 | schematic | CI |
-| powerdown_current | <= 2 uA | 0.0012 | 0.00029 | 0.061 | schematic | CI |
+| powerdown_current, sequencer as routed kit cells | <= 2 uA | 0.0080 | 0.00088 | 0.391 | schematic | sim |
 | startup_any_state, error 1.5 us after the supply (project) | <= 1 % | 0.0084 | 0.0037 | 0.0063 | schematic | CI |
 | input_tone, harmonics at -6 dBFS, 40 kHz (project) | <= -70 dBc | -76.5 | -72.1 | -78.2 | schematic | CI |
 | reference_current (project) | 8.6 to 11.8 uA | 10.00 | 8.53 unmet | 11.89 unmet | schematic | CI |
@@ -96,6 +102,11 @@ The limits are the specification's, except in the rows marked "project".
 | latch_loads (project) | 1 | 1 | 1 | 1 | schematic | CI |
 | reset_cycles (project) | 32 edges | 32 | 32 | 32 | logic | CI |
 | ready_edge (project) | 49 T +-1 ns | 2.39297 us | 2.39301 us | 2.39294 us | logic | CI |
+| logic_bench, failed checks | 0 | 0 | - | - | logic | sim |
+| logic_reset, unknown outputs | 0 | 0 | - | - | logic | sim |
+| flow_setup, worst slack at slow and fast, 5 % derate | >= 0 ns | 0.561 | - | - | routed | sim |
+| flow_hold, worst slack at slow and fast, 5 % derate | >= 0 ns | 0.191 | - | - | routed | sim |
+| flow_routing, router, antenna and DRC violations | 0 | 0 | - | - | routed | sim |
 | reset_retiming (project) | 1 | 1 | 1 | 1 | schematic | CI |
 | shifter_delay (project) | <= 5 ns | 0.63 | 0.84 | 0.53 | schematic | CI |
 | shifter_static_current (project) | <= 100 nA | 2.2 | 1.4 | 31.5 | schematic | CI |
@@ -115,9 +126,15 @@ Rows not yet met or not yet built are listed in `signoff/pending`.
 ## 4 Set-up and use
 
 The project needs `signoff`, the sign-off command of this workplace, with
-ngspice 45 or newer, Icarus Verilog, Python 3 with numpy, and the IHP SG13G2
-kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed
-off.
+ngspice 45 or newer, Icarus Verilog, Python 3 with numpy, the IHP SG13G2
+kit under `PDK_ROOT`, and OpenROAD-flow-scripts under `FLOW_HOME` with its
+ihp-sg13g2 platform, Yosys, OpenROAD and KLayout. Only a run whose last
+line is SIGNOFF PASS is signed off.
+
+`make all` builds the sequencer's RTL model for d_cosim, runs the stock
+flow on it into build/flow (about 1.5 minutes on two cores) for its
+gate-level netlist and that netlist as kit cells, and draws the first
+integrator.
 
 The main job builds the sequencer and the first integrator's layout, and runs the whole circuit converting
 6 uA at the typical corner, printing its figures (about 30 minutes of one
@@ -130,6 +147,7 @@ The tests of the project's own measurement scripts run with:
     make test
 
 Any bench runs alone at one corner, for example `make int1_step CORNER=ss_cold`.
+`make logic` and `make flow` run the sequencer's bench and its flow.
 `make layout` draws the first integrator into build/layout/integrator1.gds
 (its picture is doc/integrator1_layout.png). Four recorded runs stay
 outside CI: `make crossings` runs the block benches at the crossing
@@ -146,7 +164,8 @@ Continuous integration is `.ci/run`.
 | Folder    | Content                                                 |
 |-----------|---------------------------------------------------------|
 | circuit/  | one SPICE subcircuit a block, and the analog top        |
-| logic/    | wake-up sequencer and its build rule                    |
+| logic/    | wake-up sequencer and its build rules                   |
+| flow/     | sequencer's stock OpenROAD flow and its SPICE writer    |
 | bench/    | ngspice testbenches and their measurement scripts       |
 | tests/    | tests of the measurement scripts                        |
 | layout/   | klayout.db script of the first integrator and its plot  |
