@@ -1,12 +1,20 @@
 #!/usr/bin/env python3
 #==============================================================================
-# convert.py  Decoded mean of the first 256 outputs after ready
+# convert.py  Whole circuit and model converting one input
 #==============================================================================
-"""Reads convert_out.txt (dout, ready, clk) and convert_params.txt (iin,
-period, pd release, VDDD) from $SIGNOFF_DIR. dout is sampled half a period after
-each rising clk edge, from the edge on which ready rises, for 256 outputs.
-The decoded input is 25 uA x mean - 2.5 uA, and error_pct is its distance
-from iin in % of the 20 uA span.
+"""The convert bench. bench/convert.sp runs the whole circuit through the
+corner's header and netlist (bench/spice.py) at SIGNOFF_IIN (6 uA when
+unset), from a long power-down with light. The same input is then
+converted by the loop's model (bench/loop_model.py) from the same reset
+state, its parameters characterised at this corner and input, and
+agreement_pct is the model's decoded mean less the transistors', in % of
+the 20 uA span.
+
+The deck writes convert_out.txt (dout, ready, clk) and convert_params.txt
+(iin, period, pd release, VDDD). dout is sampled half a period after each
+rising clk edge, from the edge on which ready rises, for 256 outputs. The
+decoded input is 25 uA x mean - 2.5 uA, and error_pct is its distance from
+iin in % of the span.
 
 convert_bit.txt (p2, which is phi2 after the phase gate, and the
 comparator's latched bit, both VDDA levels) gives decide_max_ns: over the
@@ -78,28 +86,31 @@ def decision_times(time, phi2, bit, start):
     return changes[valid] - falls[last_fall[valid]]
 
 
-def measure(folder):
-    """Prints the transistors' figures from the files of a convert run."""
-    try:
-        params = np.loadtxt(os.path.join(folder, "convert_params.txt"))
-        data = np.loadtxt(os.path.join(folder, "convert_out.txt"), ndmin=2)
-        if params.shape != (4,) or data.shape[1] < 6 or data.shape[0] < 1000:
-            raise ValueError("convert files are not in the expected form")
-        iin, period, _, vddd = params
-        bits = kept_outputs(data[:, 0], data[:, 1], data[:, 3], data[:, 5], period, vddd / 2)
-        loop = np.loadtxt(os.path.join(folder, "convert_bit.txt"), ndmin=2)
-        if loop.shape[1] < 4 or loop.shape[0] < 1000:
-            raise ValueError("convert_bit.txt is not in the expected form")
-        start = rising_edges(data[:, 0], data[:, 3], vddd / 2)[0]
-        delays = decision_times(loop[:, 0], loop[:, 1], loop[:, 3], start)
-    except (OSError, ValueError) as error:
-        print(f"convert.py: {error}", file=sys.stderr)
-        return 1
-    decoded = DAC_FULL * bits.mean() - DAC_LOW
+def read_run(folder):
+    """The input, the 256 kept outputs and the decision delays of a run."""
+    params = np.loadtxt(os.path.join(folder, "convert_params.txt"))
+    data = np.loadtxt(os.path.join(folder, "convert_out.txt"), ndmin=2)
+    if params.shape != (4,) or data.shape[1] < 6 or data.shape[0] < 1000:
+        raise ValueError("convert files are not in the expected form")
+    iin, period, _, vddd = params
+    bits = kept_outputs(data[:, 0], data[:, 1], data[:, 3], data[:, 5], period, vddd / 2)
+    loop = np.loadtxt(os.path.join(folder, "convert_bit.txt"), ndmin=2)
+    if loop.shape[1] < 4 or loop.shape[0] < 1000:
+        raise ValueError("convert_bit.txt is not in the expected form")
+    start = rising_edges(data[:, 0], data[:, 3], vddd / 2)[0]
+    delays = decision_times(loop[:, 0], loop[:, 1], loop[:, 3], start)
+    return iin, bits, delays
+
+
+def decoded(bits):
+    return DAC_FULL * np.mean(bits) - DAC_LOW
+
+
+def report(iin, bits, delays):
     print(f"ones = {int(bits.sum())}")
     print(f"ones_fraction = {bits.mean():.5f}")
-    print(f"decoded_ua = {decoded * 1e6:.4f}")
-    print(f"error_pct = {100 * abs(decoded - iin) / SPAN:.4f}")
+    print(f"decoded_ua = {decoded(bits) * 1e6:.4f}")
+    print(f"error_pct = {100 * abs(decoded(bits) - iin) / SPAN:.4f}")
     print(f"bit_changes = {len(delays)}")
     if len(delays) == 0:
         # an overloaded loop holds its bit: the code above stands, but there
@@ -107,21 +118,49 @@ def measure(folder):
         # row is not measured
         print("convert.py: the bit never changed after ready, "
               "so decide_max_ns is not measured", file=sys.stderr)
-        return 0
-    print(f"decide_max_ns = {delays.max() * 1e9:.4f}")
+    else:
+        print(f"decide_max_ns = {delays.max() * 1e9:.4f}")
+
+
+def measure(folder):
+    """Prints the transistors' figures from the files of a convert run."""
+    try:
+        iin, bits, delays = read_run(folder)
+    except (OSError, ValueError) as error:
+        print(f"convert.py: {error}", file=sys.stderr)
+        return 1
+    report(iin, bits, delays)
     return 0
 
 
+def agreement_pct(model, transistors):
+    """Model less transistors, decoded means of their kept outputs, % of span."""
+    if len(model) != OUTPUTS or len(transistors) != OUTPUTS:
+        raise ValueError(f"an agreement needs {OUTPUTS} outputs of each")
+    return 100 * (decoded(model) - decoded(transistors)) / SPAN
+
+
 def main():
+    import loop_model
     import spice
 
     iin = float(os.environ.get("SIGNOFF_IIN", "6e-6"))
     try:
         spice.simulate(DECK, "convert", params={"iin": iin})
-    except spice.SimulationError as error:
+        folder = spice.run_folder()
+        iin, bits, delays = read_run(folder)
+        report(iin, bits, delays)
+
+        # the model from the same reset state, characterised at this input
+        model = loop_model.characterised_outputs(iin, folder / "model")
+        agreement = agreement_pct(model, bits)
+    except (OSError, ValueError, spice.SimulationError, loop_model.ModelError) as error:
         print(f"convert.py: {error}", file=sys.stderr)
         return 1
-    return measure(spice.run_folder())
+    print(f"model_ones = {int(model.sum())}")
+    print(f"model_decoded_ua = {decoded(model) * 1e6:.4f}")
+    print(f"agreement_pct = {agreement:.4f}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -151,3 +151,24 @@ def test_p2_that_never_falls_fails(run_folder):
     data[:, 1] = 0.0
     np.savetxt(run_folder / "convert_bit.txt", data)
     assert convert.measure(run_folder) == 1
+
+
+def test_agreement_is_model_less_transistors():
+    # 90 ones against 87: 3 outputs of 25 uA / 256 over the 20 uA span
+    model = np.array([1] * 90 + [0] * 166)
+    transistors = np.array([1] * 87 + [0] * 169)
+    expected = 100 * 3 * 25 / 256 / 20
+    assert convert.agreement_pct(model, transistors) == pytest.approx(expected, abs=1e-9)
+    assert convert.agreement_pct(transistors, model) == pytest.approx(-expected, abs=1e-9)
+
+
+def test_agreement_of_equal_codes_is_zero():
+    bits = np.array([1, 0] * 128)
+    assert convert.agreement_pct(bits, bits[::-1]) == 0
+
+
+def test_agreement_needs_whole_codes():
+    with pytest.raises(ValueError):
+        convert.agreement_pct(np.ones(255), np.ones(256))
+    with pytest.raises(ValueError):
+        convert.agreement_pct(np.ones(256), np.ones(300))
