@@ -8,11 +8,12 @@ CONFIG   := signoff/modulator.toml
 CORNER   ?= tt
 JOBS     ?= 4
 BENCHES  := int1_step int1_loop int2_loop input_loop offset bias_startup \
-            decision shifters wakeup convert powerdown input_tone
+            decision shifters wakeup convert powerdown input_tone model
 
 .PHONY: all convert overload span_top comparator_threshold crossings test deps signoff pending clean $(BENCHES)
+.PHONY: model_corners
 
-all: deps build/sequencer.vvp build/layout/integrator1.gds
+all: deps build/sequencer.vvp build/layout/integrator1.gds build/model_bench.vvp
 
 # drawn first integrator, and the picture of it in doc/
 .PHONY: layout
@@ -23,6 +24,17 @@ doc/integrator1_layout.png: build/layout/integrator1.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
 include logic/Makefile.inc
+
+# loop's real-number model with the sequencer, for Icarus; the model bench
+# compiles its own copy in its run folder
+MODEL_SOURCES := logic/sequencer.sv model/modulator.sv model/model_bench.sv
+build/model_bench.vvp: $(MODEL_SOURCES)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s model_bench -o $@ $^
+
+# model bench at the three corners, two at a time (about 6 minutes each)
+model_corners: all deps
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 2
 
 # main job: the whole circuit converting IIN at the typical corner
 IIN      ?= 6e-6
