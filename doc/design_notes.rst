@@ -1099,3 +1099,307 @@ spread with the hysteresis, about 1.5 uA, is 12 % of the 12.5 uA DAC step
 into the second integrator. Its cost in headroom and SNDR is a question for
 the model of the next step, which is not built yet; no whole-circuit run
 has been made with comparator mismatch.
+
+6 Real-number model of the loop
+===============================
+
+6.1 Equations
+-------------
+
+``model/modulator.sv`` follows the circuits as they are wired in the
+analog top. In each integrator the two memory currents sum to the copier
+sources' current at the summing node x, so a state X is taken as copier
+b's current less its bias. In phi1 copier a samples the current into x
+plus copier b's held state and holds minus the new state; in phi2 copier b
+samples copier a. The input stage draws the input from the first summing
+node (x1) and half of it from the second (x0.5), the DAC sources its high
+level into both with the bit at 1 and sinks its low level with the bit at
+0, and the first integrator's copy of copier b draws c1 X1 from the second
+summing node. The comparator reads the copy of the second integrator's
+copier a through phi2, and a positive current into it decides a 1. With u1
+and u2 the net currents that raise each state in cycle n, the model is
+
+.. code-block:: text
+
+   u1      = i1(iin) + offset1 - dac1(bit)
+   u2      = i2(iin) + offset2 - dac2(bit) + copy_gain X1 + copy_offset
+   a       = -((1 - leak) X + (1 - settling) u) + n_phi1      (phi1, each integrator)
+   bit     = (-a2 >= threshold after the previous bit)          (fall of phi2)
+   X       = -a + n_phi2                                        (phi2)
+
+where i1 and i2 are the input stage's output currents about the
+characterised input with its incremental gain, after a one-pole delay, and
+n are Gaussian draws from the model's own seeded generator. The bit steers
+the DAC in the next phi1. rst_a follows int_reset at the fall of phi1, so
+a phi1 sample is taken in cycle k only if int_reset was low before clk edge
+k. The first decision after the release is taken on zero states at the
+fall of phi2 after edge 32. In reset and in power-down every state is zero
+and the bit is 0. Without a parameter file the model runs the plan's ideal
+loop (levels +22.5 and -2.5 uA, c1 = 0.1574, c2 = 0.5, no noise).
+
+The parameter file holds one ``name value`` a line in A, s and fractions,
+and every one of its 24 names must be present. The parameters are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Meaning
+   * - input_reference, input1_current, input2_current
+     - characterised input and the input stage's currents into each summing
+       node at it
+   * - input1_gain, input2_gain, input_pole
+     - incremental gain to each integrator at 100 kHz, and its group delay
+   * - dac1_high, dac1_low, dac2_high, dac2_low
+     - DAC levels into each summing node, sourced positive
+   * - offset1, offset2
+     - net current into each state not explained by the measured feeds
+   * - leak1, leak2, settling1, settling2
+     - state lost a cycle, and step left after a phase
+   * - copy_gain, copy_offset
+     - first integrator's copy into the second summing node
+   * - threshold_after_zero, threshold_after_one
+     - second integrator's state at which the comparator turns
+   * - noise1_phase1 ... noise2_phase2
+     - per-sample noise of each integrator in each phase, in-band equivalent
+
+6.2 Characterisation
+--------------------
+
+``bench/characterise.py`` runs three decks through the corner's header and
+netlist (the first integrator extracted) at the input being converted,
+10 uA for the model bench and the converted input for the agreement, and
+writes the parameter file. Nothing is reused from another run.
+
+1. ``characterise_loop.sp`` runs the analog top's blocks, wired as in the
+   top with their wire loads, converting the input for 40 cycles with a 0 V
+   ammeter in every feed of a summing node. The DAC's levels and the input
+   currents are the means at the end of each phi1. Each integrator's
+   state is read through its copy, and the steps are fitted cycle by cycle
+   to the measured input current, a constant and the state. The offset is
+   taken over the longest stretch between two cycles with the same five-bit
+   context, where the copy reads alike at both ends.
+2. ``characterise_noise.sp`` freezes each phase (section 6.3) and gives
+   the input stage's gain and delay, each copier loop's group delay (its
+   linear settling over 22.4 ns gives the settling parameter) and the
+   noise spectra.
+3. ``characterise_comparator.sp`` is the search of section 5 cut to eight
+   trials, whose last step is near 16 nA. Its thresholds are referred to
+   the second integrator's state through the copy's gain and reset current
+   from the loop deck. Its warm-up trial is not judged, because at ss_cold
+   the first decision after the release of reset read 1 at -5 uA.
+
+The supplies are on from the start in the loop deck. A first form of it
+woke the blocks from power-down 0.3 us before the first phase, and the
+input currents were still settling through the run: the input stage read
+11.3 uA for 10 uA at tt, and the fits went astray (leak -1.7 % and 9.7 % at
+ss_cold). Both the loop deck and the noise deck start the operating point
+with gmin stepping (``noopiter``), because the first Newton attempt met a
+singular matrix at ff_hot and at ss_cold.
+
+In the model bench's run at tt (``signoff sim signoff/modulator.toml
+model --corner tt``) the analysis took 188 s for the loop deck, 59 s for
+the comparator and 33 s for the three noise states, 5.6 minutes of wall
+time with the parsing; ss_cold took 6.6 minutes. The fit's leak is poorly
+resolved: the copy's drain sits on the second summing node, whose voltage
+moves with that integrator's input, and the residual of the first fit is
+25 to 41 nA a cycle. The leak figures below therefore carry about 0.4 % of
+uncertainty, and ``int1_step`` stays the measurement of the leak. The
+offset's stretch takes the leak's share with it, so the pair sets the
+model's balance as the transistors show it.
+
+6.3 Noise estimate
+------------------
+
+ngspice has no periodic noise analysis, so the noise is an estimate from
+``.noise`` in frozen phases. The phases stand still at the levels of phi1
+or phi2, and the DAC's code at 1 or 0. The holding gate is tied to the
+conveyor's drain through a noiseless 10 Gohm resistor, which gives it the
+sampling copier's operating point and leaves it floating above 100 Hz.
+Each device's spectrum at the sampling gate, from 1 kHz to 100 GHz, is
+referred to the summing node by the gain of a test current at x at
+100 kHz. What sampling does to each spectrum is then counted as follows.
+
+* The integrator's own devices and the reference reach the state as the
+  difference of two samples half a period apart, weight
+  2 sin^2(pi f T / 2), so their low-frequency noise cancels.
+* The input stage, the DAC and every other block enter in phi1 alone,
+  with weight 1. The reference's share through the DAC is read from the
+  DAC's outputs through noiseless 1 ohm resistors.
+* The photodiode's own noise is left out.
+* The power folded into the band is the weighted density up to 160 kHz
+  plus the density at each multiple of the clock times 320 kHz. Each
+  per-sample draw of the model carries 64 times that power, so that its
+  share in the band is the folded power.
+
+The input-referred noise of the model bench is the first integrator's two
+draws a cycle over 64, plus the second integrator's over 64 times
+(pi/64)^2 / 3 / copy_gain^2, through the input stage's gain.
+
+6.4 Figures at the three corners
+--------------------------------
+
+The model bench was run at each corner (``signoff sim
+signoff/modulator.toml model --corner CORNER``, characterised at 10 uA,
+first integrator extracted, other blocks schematic, noise seed 1). Its
+figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sndr_db, noise on (limit 54)
+     - 44.92
+     - 46.30
+     - 43.78
+   * - SNDR without noise, dB
+     - 66.68
+     - 67.25
+     - 65.36
+   * - input_noise_na (estimate, limit 3)
+     - 20.81
+     - 17.49
+     - 23.96
+   * - input stage at 10 uA, uA; gain; delay, ns
+     - 9.990; 0.9997; 7.79
+     - 9.995; 0.9996; 7.95
+     - 9.949; 0.9995; 7.75
+   * - DAC into x1, high / low, uA
+     - 22.509 / -2.498
+     - 19.182 / -2.129
+     - 26.748 / -2.969
+   * - DAC into x0.5, high / low, uA
+     - 11.255 / -1.249
+     - 9.592 / -1.065
+     - 13.375 / -1.485
+   * - offset1 / offset2, nA
+     - -29.8 / 6.8
+     - 5.6 / 8.2
+     - -17.6 / 9.9
+   * - leak1 / leak2, % a cycle (fit, about 0.4 % uncertain)
+     - 0.34 / 0.01
+     - -0.40 / 0.03
+     - 0.27 / 0.06
+   * - settling1 / settling2, %
+     - 0.0073 / 0.0011
+     - 0.0090 / 0.0029
+     - 0.0047 / 0.0003
+   * - copy_gain; copy_offset, nA
+     - 0.1623; 635
+     - 0.1809; 1709
+     - 0.1572; 144
+   * - comparator after a 0 / after a 1, nA at its input
+     - 275 / -209
+     - 147 / -275
+     - 399 / -209
+   * - noise a sample, x1 phi1 / phi2, nA
+     - 151.7 / 66.3
+     - 126.4 / 58.3
+     - 175.2 / 74.7
+   * - noise a sample, x0.5 phi1 / phi2, nA
+     - 88.4 / 45.8
+     - 74.5 / 40.1
+     - 101.1 / 51.4
+
+The model's SNDR with two other seeds read 44.76 and 44.25 dB at tt.
+
+6.5 The SNDR shortfall (unmet)
+------------------------------
+
+The characterised model misses the specification's 54 dB at every corner.
+Without noise it reads 65 to 67 dB, near the plan's 66 dB, so the noise
+sets it. The first integrator's noise in the band at tt is 20.7 nA against
+the plan's 5.8 nA. Its parts, as per-sample rms over both phases at tt, are
+the input stage 135 nA, the reference through the copier sources 72 nA,
+the copier sources and conveyor 47 nA, the reference through the DAC 26 nA,
+the sampling memory 22 nA, the holding memory 21 nA and the DAC 10 nA. The
+sampling memory's share agrees with gm sqrt(kT/C), about 19 nA. Rerunning
+the model with one part taken out reads, at tt, 49.5 dB without the input
+stage's share, 45.8 dB without the reference's share through the sources
+and 45.4 dB without the sources', so the input stage sets the shortfall
+and the other parts still leave about 5 dB to find (the same runs read
+50.6 and 48.6 dB without the input stage at ss_cold and ff_hot).
+
+The input stage's noise is not in its band but near the clock. Its current
+density at the first summing node rises from 1.7 pA/rtHz at 100 kHz to
+20 pA/rtHz at 20.5 MHz (tt), where the regulation amplifier's input noise
+drives the photodiode's capacitance, and the first integrator, which
+samples the current at the end of phi1, folds it into the band. The
+largest contributors at the clock are the amplifier load's bias diode
+``xnab`` (16 pA/rtHz), mirrored ten times into ``xnal`` with only 0.15 pF on
+vna, then ``xnal``, ``xpam``, ``xrab`` and ``xpab``. The plan's budget counted
+each copier's sampled noise and the band's share of white sources, and no
+folding of noise near the clock. No circuit was changed here, and
+``model_sndr`` stays in ``signoff/pending``.
+
+6.6 Agreement with the transistors
+----------------------------------
+
+``bench/loop_model.py`` runs the model with the real sequencer from the
+same power-down, release and clock timing as ``convert`` (pd falls at
+300 ns, the first clk edge one period later) and returns the 256 outputs
+after ready; ``characterised_outputs()`` characterises the blocks at that
+input first. Hand-runs of it on the netlists and headers of the model
+bench's runs (first integrator extracted, other blocks schematic), without
+noise, gave the ones below, against the transistors'
+ones in the last recorded sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner, input
+     - Model ones
+     - Transistor ones
+     - Model less transistors, % of span
+   * - tt, 6 uA
+     - 87
+     - 87
+     - 0.00
+   * - ss_cold, 6 uA
+     - 97
+     - 97
+     - 0.00
+   * - ff_hot, 6 uA
+     - 76
+     - 77
+     - -0.49
+   * - tt, 1 uA
+     - 36
+     - 36
+     - 0.00
+   * - tt, 10 uA
+     - 128
+     - 128
+     - 0.00
+   * - tt, 19 uA
+     - 220
+     - 219
+     - +0.49
+
+Each hand-run took 5.6 to 6.5 minutes of one core, nearly all of it in
+the characterisation. The differences are one output in 256 at most, and
+the conversion error that the model gives at 6 uA, 0.02 % at tt, 4.86 % at
+ss_cold and 5.39 % at ff_hot of span, follows the transistors' 0.02, 4.86
+and 4.90 %, which the DAC's levels carry. The row itself is printed by
+``convert`` once it runs the model, and these runs are not that row.
+
+6.7 Planted fault in the input stage
+------------------------------------
+
+``tests/faults/input_amplifier_width.patch`` draws the input stage's
+regulation amplifier ``xpam`` at 1.6 um instead of 16 um. On a copy of the
+project with the patch, the model bench at tt (``signoff sim
+signoff/modulator.toml model --corner tt``) read 43.10 dB against 44.92 dB
+on the clean design, the input-referred noise 25.96 nA against 20.81 nA,
+the first integrator's phi1 noise 195.6 nA a sample against 151.7 nA, and
+the input stage's delay 11.6 ns against 7.8 ns. Because ``model_sndr`` is
+already unmet on the clean design, the fault moves the figure but cannot
+turn a passing row into a failing one, and it stays listed in
+``signoff/pending``.

@@ -62,15 +62,17 @@ run.
        to 6.0 to 6.4 nA, so SNDR fell to 53.1 to 54.6 dB at ff_hot.
      - High
      - Every noise-carrying current source is degenerated with rppd.
-     - Circuits only. ``model_sndr`` and the model's noise terms: not yet
-       built.
+     - ``model_sndr`` at every corner (``model``), with each copier's,
+       the DAC's and the input stage's noise from ``.noise``: unmet, 43.8 to
+       46.3 dB, because the input stage's noise near the clock folds into
+       the band (design notes, section 6.5).
    * - R5
      - 4.7 pF of photodiode and pad on a mirror input of 1/gm gives a
        57 to 84 ns pole that moves with signal, HD2 -50 dBc at -6 dBFS.
      - High
      - Grounded-gate regulated input with loop gain of 30 or more.
-     - ``input_stability`` (``input_loop``). Input-stage tone bench and the
-       model's input pole: not yet built.
+     - ``input_stability`` (``input_loop``), ``input_tone`` and the model's
+       input gain and pole (``model``, 7.8 to 8.0 ns of delay).
    * - R6
      - Running phases in power-down draw about 149 uA from the clock pins,
        and the d_cosim sequencer draws nothing.
@@ -92,14 +94,16 @@ run.
      - ``phase_gate`` retimes int_reset to rst_a at the next fall of phi1,
        and the sequencer raises ready on edge 49 with the first kept output.
      - ``wakeup`` (first kept output, 32 reset edges) and ``ready_time``.
-       Agreement row: not yet built.
+       The model keeps the same release (design notes, section 6.1).
    * - R9
      - One output moves a 256-output mean by 0.49% of span, so a 1%
        agreement row is within quantisation of two runs 100 nA apart.
      - High
      - Model DC error within 20 nA, its parameters taken at 6 uA, the same
        reset state and release timing, no noise for this row.
-     - ``agreement``: not yet built.
+     - ``agreement``: the model's entry point is built
+       (``bench/loop_model.py``, design notes, section 6.6); convert does not
+       print the row yet.
    * - R10
      - An offset total of 1.85% of span fails a 30-sample 3 sigma estimate
        one time in five.

@@ -52,30 +52,30 @@ module modulator_model (
   //----------------------------------------------------------------------------
   // A case on a string fails in Icarus, so the names are compared in turn.
   function automatic void set_parameter(string name, real value);
-    if (name == "input_reference")      input_reference      = value;
-    else if (name == "input1_current")       input1_current       = value;
-    else if (name == "input1_gain")          input1_gain          = value;
-    else if (name == "input2_current")       input2_current       = value;
-    else if (name == "input2_gain")          input2_gain          = value;
-    else if (name == "input_pole")           input_pole           = value;
-    else if (name == "dac1_high")            dac1_high            = value;
-    else if (name == "dac1_low")             dac1_low             = value;
-    else if (name == "dac2_high")            dac2_high            = value;
-    else if (name == "dac2_low")             dac2_low             = value;
-    else if (name == "offset1")              offset1              = value;
-    else if (name == "offset2")              offset2              = value;
-    else if (name == "leak1")                leak1                = value;
-    else if (name == "leak2")                leak2                = value;
-    else if (name == "settling1")            settling1            = value;
-    else if (name == "settling2")            settling2            = value;
-    else if (name == "copy_gain")            copy_gain            = value;
-    else if (name == "copy_offset")          copy_offset          = value;
-    else if (name == "threshold_after_zero") threshold_after_zero = value;
-    else if (name == "threshold_after_one")  threshold_after_one  = value;
-    else if (name == "noise1_phase1")        noise1_phase1        = value;
-    else if (name == "noise1_phase2")        noise1_phase2        = value;
-    else if (name == "noise2_phase1")        noise2_phase1        = value;
-    else if (name == "noise2_phase2")        noise2_phase2        = value;
+    if (name == "input_reference")                 input_reference      = value;
+    else if (name == "input1_current")             input1_current       = value;
+    else if (name == "input1_gain")                input1_gain          = value;
+    else if (name == "input2_current")             input2_current       = value;
+    else if (name == "input2_gain")                input2_gain          = value;
+    else if (name == "input_pole")                 input_pole           = value;
+    else if (name == "dac1_high")                  dac1_high            = value;
+    else if (name == "dac1_low")                   dac1_low             = value;
+    else if (name == "dac2_high")                  dac2_high            = value;
+    else if (name == "dac2_low")                   dac2_low             = value;
+    else if (name == "offset1")                    offset1              = value;
+    else if (name == "offset2")                    offset2              = value;
+    else if (name == "leak1")                      leak1                = value;
+    else if (name == "leak2")                      leak2                = value;
+    else if (name == "settling1")                  settling1            = value;
+    else if (name == "settling2")                  settling2            = value;
+    else if (name == "copy_gain")                  copy_gain            = value;
+    else if (name == "copy_offset")                copy_offset          = value;
+    else if (name == "threshold_after_zero")       threshold_after_zero = value;
+    else if (name == "threshold_after_one")        threshold_after_one  = value;
+    else if (name == "noise1_phase1")              noise1_phase1        = value;
+    else if (name == "noise1_phase2")              noise1_phase2        = value;
+    else if (name == "noise2_phase1")              noise2_phase1        = value;
+    else if (name == "noise2_phase2")              noise2_phase2        = value;
     else
       $fatal(1, "modulator_model: unknown parameter %s", name);
   endfunction

@@ -101,6 +101,9 @@ The limits are the specification's, except in the rows marked "project".
 | shifter_static_current (project) | <= 100 nA | 2.2 | 1.4 | 31.5 | schematic | CI |
 | span_top, ones at 20 uA (project, outside CI) | <= 0.95 | 0.895 | 1.000 unmet | 0.770 | schematic | make span_top |
 | overload_recovery, 32 cycles (project, outside CI) | <= 1 % of span | 0.977 | 0.977 | 0.977 | schematic | make overload |
+| model_sndr, -6 dBFS, 16384 samples | >= 54 dB | 44.92 unmet | 46.30 unmet | 43.78 unmet | model | signoff sim |
+| model_sndr_goal (stretch) | >= 60 dB | 44.92 | 46.30 | 43.78 | model | signoff sim |
+| input_noise, estimate from .noise (stretch) | <= 3 nA | 20.8 | 17.5 | 24.0 | model | signoff sim |
 
 The first integrator's leak is judged on its extracted layout, where y's
 parasitic capacitance and the wider memory switches set it (design notes,
@@ -109,6 +112,12 @@ above one, and that figure is not judged. The span above the DAC's top level at 
 19.2 uA) is judged by the project row `span_top`, which runs outside CI
 (`make span_top`) and stands in `signoff/pending` by analysis (design
 notes, section 2.19).
+
+The model rows come from `signoff sim signoff/modulator.toml model` at each
+corner, with the model characterised at that corner on the first
+integrator's extracted netlist and the other blocks' schematics. The model
+misses 54 dB at every corner because the input stage's noise near the clock
+frequency folds into the band (design notes, section 6.5).
 
 Rows not yet met or not yet built are listed in `signoff/pending`.
 
@@ -130,6 +139,9 @@ The tests of the project's own measurement scripts run with:
     make test
 
 Any bench runs alone at one corner, for example `make int1_step CORNER=ss_cold`.
+`make model` characterises the blocks at the corner and runs the loop's
+real-number model (about 6 minutes of one core), and `make model_corners`
+does so at the three corners.
 `make layout` draws the first integrator into build/layout/integrator1.gds
 (its picture is doc/integrator1_layout.png). Four recorded runs stay
 outside CI: `make crossings` runs the block benches at the crossing
@@ -147,6 +159,7 @@ Continuous integration is `.ci/run`.
 |-----------|---------------------------------------------------------|
 | circuit/  | one SPICE subcircuit a block, and the analog top        |
 | logic/    | wake-up sequencer and its build rule                    |
+| model/    | real-number model of the loop and its Icarus bench      |
 | bench/    | ngspice testbenches and their measurement scripts       |
 | tests/    | tests of the measurement scripts                        |
 | layout/   | klayout.db script of the first integrator and its plot  |
