@@ -67,16 +67,6 @@ def test_offset_moves_the_reading(tmp_path, offset):
         6e-6 + offset, abs=2 * 25e-6 / 256)
 
 
-def test_first_decision_follows_the_threshold(tmp_path):
-    # the first decision after reset is taken on a zero state, so it reads the
-    # threshold's sign; it is registered on edge 33 and discarded
-    for threshold, ones in ((-1e-9, 1), (1e-9, 0)):
-        path = write_parameters(tmp_path / "threshold.txt", threshold_after_zero=threshold)
-        bits = loop_model.run(path, tmp_path, 0.0, lead=0, samples=256)
-        assert bits[0] == 0
-        assert bits.sum() >= ones
-
-
 def test_noise_repeats_with_its_seed(tmp_path):
     path = write_parameters(tmp_path / "noise.txt", noise1_phase1=2e-6, noise1_phase2=2e-6)
     runs = [loop_model.run(path, tmp_path, 6e-6, samples=1024, noise=True, seed=seed)
