@@ -26,8 +26,10 @@ stage, the DAC and everything else enter in phi1 alone, weight 1. The
 photodiode's own noise is left out. The in-band part of each spectrum is
 scaled by the oversampling ratio, so that white draws per sample carry it
 into the band in full. The reference's noise reaches the summing nodes
-through the DAC as well, in phi1 alone; that share is read from the DAC's
-outputs through noiseless 1 ohm resistors.
+through the DAC as well. That share is read from the DAC's high level
+through a noiseless 1 ohm resistor and kept as a relative error of the
+DAC's levels (its density in the band and its corner), because it lies in
+and near the band, where consecutive outputs share it.
 
 characterise_comparator.sp, the search of bench/comparator_offset.sp cut
 to eight trials, gives the comparator's threshold after a 0 and after a 1.
@@ -55,7 +57,7 @@ CONTEXT = (3, 2)                    # bits before and from a cycle that must mat
 LEAST_STRETCH = 12                  # cycles the offset's stretch must span
 SETTLE_TIME = PHASE - 1e-9          # phase less the non-overlap and switch delay
 COLUMNS = ("in1", "in2", "dac1", "dac2", "out1", "out2", "bit")
-GROUPS = ("sampling", "holding", "sources", "bias", "reference", "dac", "input", "other")
+GROUPS = ("sampling", "holding", "sources", "bias", "dac", "input", "other")
 
 #------------------------------------------------------------------------------
 # Loop deck
@@ -319,20 +321,36 @@ def run_noise(iin, folder):
             variances[key] = sampled_noise(where / f"characterise_noise_int{number}.raw", own,
                                            sampling, gates, abs(transfer))
             result[f"delay{number}_phase{phase}"] = delay(frequency, transfer)
-        if phase == 1:
-            # the reference reaches each integrator through the DAC in phi1 alone;
-            # through the copier sources it cancels, as the paired weight has it
-            for number in (1, 2):
-                frequency, devices = read_raw(where / f"characterise_noise_dac{number}.raw")
-                power = sum(folded_power(frequency, wave ** 2, False)
-                            for device, wave in devices.items() if device.split(".")[1:2] == ["xbias"])
-                variances[f"{number}_phase1_bit{bit}"]["reference"] = OSR * power
+        if phase == 1 and bit == 1:
+            # The reference reaches each integrator through the DAC as well, as
+            # a relative error of its levels that lies in and near the band, so
+            # it is kept apart from the per-sample draws (its share through the
+            # copier sources cancels, as the paired weight has it).
+            frequency, devices = read_raw(where / "characterise_noise_dac1.raw")
+            density = np.sqrt(sum(wave ** 2 for device, wave in devices.items()
+                                  if device.split(".")[1:2] == ["xbias"]))
+            result["reference_density_high"], result["reference_corner"] = reference_spectrum(
+                frequency, density)
         if phase == 1 and bit == 1:
             frequency, first, second = read_ac(where / "characterise_ac_input.txt")
             result["input1_gain"] = -first.real
             result["input2_gain"] = -second.real
             result["input_pole"] = delay(frequency, -first)
     return result, variances
+
+
+def reference_spectrum(frequency, density):
+    """The reference's noise at the DAC's output: its rms density in the band
+    (A/rtHz) and the frequency where it has fallen by 3 dB from that."""
+    inside = frequency <= BAND
+    if inside.sum() < 3:
+        raise ValueError("the noise spectrum has too few points in the band")
+    level = math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])
+                      / (frequency[inside][-1] - frequency[inside][0]))
+    beyond = np.nonzero((frequency > BAND) & (density < level / math.sqrt(2)))[0]
+    if level <= 0 or len(beyond) == 0:
+        raise ValueError("the reference's noise shows no corner")
+    return level, float(frequency[beyond[0]])
 
 
 def noise_parameters(variances):
@@ -371,7 +389,7 @@ ORDER = ("input_reference", "input1_current", "input1_gain", "input2_current", "
          "input_pole", "dac1_high", "dac1_low", "dac2_high", "dac2_low", "offset1", "offset2",
          "leak1", "leak2", "settling1", "settling2", "copy_gain", "copy_offset",
          "threshold_after_zero", "threshold_after_one", "noise1_phase1", "noise1_phase2",
-         "noise2_phase1", "noise2_phase2")
+         "noise2_phase1", "noise2_phase2", "reference_noise", "reference_corner")
 
 
 def characterise(iin, folder):
@@ -383,6 +401,7 @@ def characterise(iin, folder):
     parameters.update(loop)
     parameters.update(noise)
     parameters.update(noise_parameters(variances))
+    parameters["reference_noise"] = parameters["reference_density_high"] / loop["dac1_high"]
     for number in (1, 2):
         parameters[f"settling{number}"] = settling_error(parameters[f"delay{number}_phase1"],
                                                          parameters[f"delay{number}_phase2"])

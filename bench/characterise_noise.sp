@@ -12,8 +12,10 @@
 * gate, whose reset latch has two stable states at phi1 high. The DAC's
 * code is static as well. Never set KLU here: it breaks .noise. At ss_cold
 * the first Newton attempt of the operating point met a singular matrix at a
-* resistor of the first integrator, so the solver starts with gmin stepping.
-.option noopiter
+* resistor of the first integrator, so the solver starts with gmin stepping,
+* and 1 Tohm from every node to ground keeps the matrix regular (its noise
+* is below 0.2 fA/rtHz).
+.option noopiter rshunt=1e12
 .param iin=6u bitv=1 phase=1
 .param p1v={vdd*(2-phase)} p2v={vdd*(phase-1)}
 .param fstart=1k fstop=100g

@@ -5,7 +5,8 @@
 """Reads input_loop_timing.txt and the four runs LEVEL_base and LEVEL_step
 (LEVEL low and high) from $SIGNOFF_DIR. Each run file holds time and value
 columns for i(vam1), i(vam2), i(vpin) and the two degeneration voltages of
-the x1 mirror output. A step run differs from its base only by a 1 uA
+the mirror's input side, which carries the regulation loop's output ahead
+of the outputs' low-pass. A step run differs from its base only by a 1 uA
 photodiode step as phi1 of cycle STEP_CYCLE begins, so the difference is the
 step response of the input stage, free of what the phases do to both runs.
 """

@@ -66,7 +66,7 @@ cw_bit  bit  0 30f
 cw_bitb bit_b 0 30f
 
 .control
-save i(vpin) i(vam1) i(vam2) v(iin) v(xin.vg) v(xin.s11) v(xin.s12)
+save i(vpin) i(vam1) i(vam2) v(iin) v(xin.vg) v(xin.ms1) v(xin.ms2)
 echo "$&tper $&tph $&tgap $&tfirst" > input_loop_timing.txt
 
 *------------------------------------------------------------------------------
@@ -130,20 +130,20 @@ alter iprobe dc=0
 * the output node, whose capacitance carries the summing nodes' transients
 * after each steering edge.
 tran 0.1n $&tstop
-wrdata input_loop_low_base.txt i(vam1) i(vam2) i(vpin) v(xin.s11) v(xin.s12)
+wrdata input_loop_low_base.txt i(vam1) i(vam2) i(vpin) v(xin.ms1) v(xin.ms2)
 alterparam istep=1u
 reset
 tran 0.1n $&tstop
-wrdata input_loop_low_step.txt i(vam1) i(vam2) i(vpin) v(xin.s11) v(xin.s12)
+wrdata input_loop_low_step.txt i(vam1) i(vam2) i(vpin) v(xin.ms1) v(xin.ms2)
 alterparam ilevel=19u
 alterparam istep=0
 reset
 tran 0.1n $&tstop
-wrdata input_loop_high_base.txt i(vam1) i(vam2) i(vpin) v(xin.s11) v(xin.s12)
+wrdata input_loop_high_base.txt i(vam1) i(vam2) i(vpin) v(xin.ms1) v(xin.ms2)
 alterparam istep=1u
 reset
 tran 0.1n $&tstop
-wrdata input_loop_high_step.txt i(vam1) i(vam2) i(vpin) v(xin.s11) v(xin.s12)
+wrdata input_loop_high_step.txt i(vam1) i(vam2) i(vpin) v(xin.ms1) v(xin.ms2)
 
 echo "loop_gain_dark = $loop_gain_dark"
 echo "loop_gain_high = $loop_gain_high"

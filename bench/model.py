@@ -17,8 +17,9 @@ unshaped, so each brings its variance over the oversampling ratio into the
 band; the second
 integrator's draws reach the input through a first difference and the
 first integrator's copy, so they bring their variance times
-(pi/OSR)^2 / 3 / copy_gain^2 over the ratio. The photodiode's shot noise is
-not counted.
+(pi/OSR)^2 / 3 / copy_gain^2 over the ratio. The reference's relative noise
+in the band scales the DAC's mean level, which equals the input (10 uA).
+The photodiode's shot noise is not counted.
 """
 import math
 import sys
@@ -52,18 +53,23 @@ FIGURES = (
     ("comparator_threshold_after_one", "comparator_after_one_na", 1e9),
     ("noise1_phase1", "noise1_phase1_na", 1e9), ("noise1_phase2", "noise1_phase2_na", 1e9),
     ("noise2_phase1", "noise2_phase1_na", 1e9), ("noise2_phase2", "noise2_phase2_na", 1e9),
+    ("reference_noise", "reference_noise_ppm_rthz", 1e6), ("reference_corner", "reference_corner_mhz", 1e-6),
     ("fit1_residual", "fit1_residual_na", 1e9), ("fit2_residual", "fit2_residual_na", 1e9),
     ("state1_mean", "state1_mean_ua", 1e6), ("state2_mean", "state2_mean_ua", 1e6),
 )
 
 
-def input_noise(parameters, osr=sndr.OSR):
-    """Input-referred noise in the band, A rms, and its parts."""
+def input_noise(parameters, level=LEVEL, osr=sndr.OSR):
+    """Input-referred noise in the band, A rms, and its parts: the first
+    integrator's, the second's, and the reference's at the DAC's mean level,
+    which equals the input."""
     first = (parameters["noise1_phase1"] ** 2 + parameters["noise1_phase2"] ** 2) / osr
     shaping = (math.pi / osr) ** 2 / 3 / parameters["copy_gain"] ** 2
     second = (parameters["noise2_phase1"] ** 2 + parameters["noise2_phase2"] ** 2) / osr * shaping
-    total = math.sqrt(first + second) / parameters["input1_gain"]
-    return total, math.sqrt(first), math.sqrt(second)
+    band = 1 / (2 * osr * characterise.PERIOD)
+    reference = (parameters["reference_noise"] * level) ** 2 * band
+    total = math.sqrt(first + second + reference) / parameters["input1_gain"]
+    return total, math.sqrt(first), math.sqrt(second), math.sqrt(reference)
 
 
 def main():
@@ -78,7 +84,7 @@ def main():
                                noise=False, name="model_tone_quiet")
         result = sndr.sndr_db(bits, TONE_BIN)
         result_quiet = sndr.sndr_db(quiet, TONE_BIN)
-        noise, first, second = input_noise(parameters)
+        noise, first, second, reference = input_noise(parameters)
     except (spice.SimulationError, loop_model.ModelError, OSError, ValueError, KeyError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
@@ -87,6 +93,7 @@ def main():
     print(f"input_noise_na = {noise * 1e9:.4f}")
     print(f"input_noise_int1_na = {first * 1e9:.4f}")
     print(f"input_noise_int2_na = {second * 1e9:.4f}")
+    print(f"input_noise_reference_na = {reference * 1e9:.4f}")
     for name, figure, scale in FIGURES:
         print(f"{figure} = {parameters[name] * scale:.6g}")
     for number in (1, 2):

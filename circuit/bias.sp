@@ -73,6 +73,14 @@ cw_i2  ib_i2  vss  50f                                 ; est. wire
 cw_dac ib_dac vss  50f                                 ; est. wire
 cw_cmp ib_cmp vss  50f                                 ; est. wire
 
+* The consumers' gate lines are held to VDDA by 2 pF each, about a 2 MHz
+* corner with their diodes. The reference's noise near the clock would
+* otherwise reach the copier sources and the input stage, and fold into the
+* band when the integrators sample.
+xcdin  vdda ib_in  cap_cmim w=37u l=37u
+xcdi1  vdda ib_i1  cap_cmim w=37u l=37u
+xcdi2  vdda ib_i2  cap_cmim w=37u l=37u
+
 *------------------------------------------------------------------------------
 * Power-down
 *------------------------------------------------------------------------------

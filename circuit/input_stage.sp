@@ -27,7 +27,7 @@ xrr3   vdda sr3  vss  rppd w=0.5u l=240u
 xpab   vna  ib   sab  vdda sg13_hv_pmos w=2u l=4u
 xrab   vdda sab  vss  rppd w=0.5u l=240u
 xnab   vna  vna  vss  vss  sg13_hv_nmos w=0.5u l=0.53u
-xcna   vna  vss  cap_cmim w=10u l=10u
+xcna   vna  vss  cap_cmim w=37u l=37u                  ; 2 pF, keeps xnab's noise off the load near the clock
 xpcb   vcn  ib   scb  vdda sg13_hv_pmos w=2u l=4u
 xrcb   vdda scb  vss  rppd w=0.5u l=240u
 xncb   vcn  vcn  rcb  vss  sg13_hv_nmos w=2u l=0.5u
@@ -52,16 +52,23 @@ xrib1  ms1  vss  vss  rppd w=0.5u l=40u                  ; 21 k, 0.25 V at 12 uA
 xnib2  mb   mi   ms2  vss  sg13_hv_nmos w=8u l=2u
 xrib2  ms2  vss  vss  rppd w=0.5u l=40u
 
+* The outputs' gates follow mi through a 1.5 MHz low-pass. The regulation
+* amplifier's noise drives the photodiode's capacitance and rises towards the
+* clock, where the first integrator's sampling would fold it into the band.
+xrf    mi   mo   vss  rppd w=0.5u l=96u                  ; 50 k
+xcf    mo   vss  cap_cmim w=37u l=37u                    ; 2 pF
+
 xn1c   in1  vcn  m1   vss  sg13_hv_nmos w=40u l=0.5u
-xn1b1  m1   mi   s11  vss  sg13_hv_nmos w=8u l=2u
+xn1b1  m1   mo   s11  vss  sg13_hv_nmos w=8u l=2u
 xr1b1  s11  vss  vss  rppd w=0.5u l=40u
-xn1b2  m1   mi   s12  vss  sg13_hv_nmos w=8u l=2u
+xn1b2  m1   mo   s12  vss  sg13_hv_nmos w=8u l=2u
 xr1b2  s12  vss  vss  rppd w=0.5u l=40u
 
 xn2c   in2  vcn  m2   vss  sg13_hv_nmos w=20u l=0.5u
-xn2b   m2   mi   s2   vss  sg13_hv_nmos w=8u l=2u
+xn2b   m2   mo   s2   vss  sg13_hv_nmos w=8u l=2u
 xr2b   s2   vss  vss  rppd w=0.5u l=40u
 cw_mi  mi   vss  20f                                     ; est. wire
+cw_mo  mo   vss  20f                                     ; est. wire
 
 *------------------------------------------------------------------------------
 * Power-down
@@ -74,4 +81,5 @@ xpdg   vg   pd_b vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 xpda   vna  pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 xpdc   vcn  pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 xpdm   mi   pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
+xpdo   mo   pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 .ends input_stage

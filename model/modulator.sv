@@ -43,6 +43,8 @@ module modulator_model (
   real noise1_phase2        = 0.0;
   real noise2_phase1        = 0.0;
   real noise2_phase2        = 0.0;
+  real reference_noise      = 0.0;        // relative density below the corner, 1/rtHz
+  real reference_corner     = 1.0e6;      // Hz
 
   integer seed  = 1;
   integer noise = 0;
@@ -76,6 +78,8 @@ module modulator_model (
     else if (name == "noise1_phase2")              noise1_phase2        = value;
     else if (name == "noise2_phase1")              noise2_phase1        = value;
     else if (name == "noise2_phase2")              noise2_phase2        = value;
+    else if (name == "reference_noise")            reference_noise      = value;
+    else if (name == "reference_corner")           reference_corner     = value;
     else
       $fatal(1, "modulator_model: unknown parameter %s", name);
   endfunction
@@ -107,8 +111,8 @@ module modulator_model (
         end
       end
       $fclose(file);
-      if (count != 24)
-        $fatal(1, "modulator_model: %s sets %0d of the 24 parameters", path, count);
+      if (count != 26)
+        $fatal(1, "modulator_model: %s sets %0d of the 26 parameters", path, count);
     end
   end
 
@@ -154,14 +158,28 @@ module modulator_model (
     return previous + (target - previous) * (1.0 - $exp(-PERIOD / (2.0 * input_pole)));
   endfunction
 
+  // reference noise, a slow relative error of both DAC levels
+  // A first-order process per cycle whose density below the corner is
+  // reference_noise: the reference's noise lies in and near the band, so
+  // consecutive DAC outputs share it rather than drawing it afresh.
+  real gain_error = 0.0;
+
+  function automatic real next_gain_error(real previous);
+    real pole;
+    pole = $exp(-6.283185307179586 * reference_corner * PERIOD);
+    return pole * previous
+         + normal((1.0 - pole) * reference_noise * $sqrt(1.0 / (2.0 * PERIOD)));
+  endfunction
+
   // phi1: copier a of each integrator samples its input and copier b's state
   always @(posedge clk) begin
     light = follow(light, iin);
+    gain_error = next_gain_error(gain_error);
     if (!pd && !rst_a) begin
       u1 = input1_current + input1_gain * (light - input_reference) + offset1
-         - (bit_d ? dac1_high : dac1_low);
+         - (1.0 + gain_error) * (bit_d ? dac1_high : dac1_low);
       u2 = input2_current + input2_gain * (light - input_reference) + offset2
-         - (bit_d ? dac2_high : dac2_low)
+         - (1.0 + gain_error) * (bit_d ? dac2_high : dac2_low)
          + copy_gain * x1 + copy_offset;
       a1 = -((1.0 - leak1) * x1 + (1.0 - settling1) * u1) + normal(noise1_phase1);
       a2 = -((1.0 - leak2) * x2 + (1.0 - settling2) * u2) + normal(noise2_phase1);

@@ -254,3 +254,22 @@ def test_stretch_needs_a_repeated_context():
     assert np.array_equal(bits[n1 - 3:n1 + 2], bits[n2 - 3:n2 + 2])
     with pytest.raises(ValueError):
         characterise.stretch(np.r_[np.zeros(12, int), np.ones(12, int)], 2)
+
+
+def test_reference_spectrum_of_a_one_pole_density():
+    # 2 pA/rtHz up to a 1 MHz pole: that level in the band, the corner at 1 MHz
+    frequency = np.logspace(3, 9, 601)
+    density = 2e-12 / np.sqrt(1 + (frequency / 1e6) ** 2)
+    level, corner = characterise.reference_spectrum(frequency, density)
+    assert level == pytest.approx(2e-12, rel=0.01)
+    assert corner == pytest.approx(1e6, rel=0.03)
+    lower, lower_corner = characterise.reference_spectrum(frequency, density / 2)
+    assert lower == pytest.approx(1e-12, rel=0.01) and lower_corner == corner
+
+
+def test_reference_spectrum_without_a_corner_fails():
+    frequency = np.logspace(3, 9, 601)
+    with pytest.raises(ValueError):
+        characterise.reference_spectrum(frequency, np.full_like(frequency, 1e-12))
+    with pytest.raises(ValueError):
+        characterise.reference_spectrum(frequency[frequency > 1e6], np.full(1, 1e-12))

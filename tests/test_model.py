@@ -21,7 +21,8 @@ IDEAL = {"input_reference": 0.0, "input1_current": 0.0, "input1_gain": 1.0,
          "dac2_low": -1.25e-6, "offset1": 0.0, "offset2": 0.0, "leak1": 0.0, "leak2": 0.0,
          "settling1": 0.0, "settling2": 0.0, "copy_gain": 0.1574, "copy_offset": 0.0,
          "threshold_after_zero": 0.0, "threshold_after_one": 0.0, "noise1_phase1": 0.0,
-         "noise1_phase2": 0.0, "noise2_phase1": 0.0, "noise2_phase2": 0.0}
+         "noise1_phase2": 0.0, "noise2_phase1": 0.0, "noise2_phase2": 0.0,
+         "reference_noise": 0.0, "reference_corner": 1e6}
 
 
 def write_parameters(path, **changes):
@@ -119,15 +120,16 @@ def test_garbled_parameter_fails(tmp_path):
 
 def test_input_noise_of_the_first_integrator():
     values = dict(IDEAL, noise1_phase1=80e-9, noise1_phase2=60e-9, copy_gain=0.16)
-    total, first, second = model.input_noise(values)
+    total, first, second, reference = model.input_noise(values)
     assert first == pytest.approx(100e-9 / 8, rel=1e-9)
     assert second == 0.0
+    assert reference == 0.0
     assert total == pytest.approx(12.5e-9, rel=1e-9)
 
 
 def test_second_integrator_is_shaped():
     values = dict(IDEAL, noise2_phase1=100e-9, noise2_phase2=0.0, copy_gain=0.16)
-    _, _, second = model.input_noise(values)
+    _, _, second, _ = model.input_noise(values)
     expected = 100e-9 / 8 * (math.pi / 64) / math.sqrt(3) / 0.16
     assert second == pytest.approx(expected, rel=1e-9)
 
@@ -135,3 +137,25 @@ def test_second_integrator_is_shaped():
 def test_input_noise_refers_through_the_input_gain():
     values = dict(IDEAL, noise1_phase1=80e-9, noise1_phase2=60e-9, input1_gain=0.5)
     assert model.input_noise(values)[0] == pytest.approx(25e-9, rel=1e-9)
+
+
+def test_reference_noise_scales_with_the_level():
+    # 1 ppm/rtHz over 160 kHz at 10 uA is 4 nA; at 5 uA half of it
+    values = dict(IDEAL, reference_noise=1e-6)
+    band = 1 / (2 * 64 * 48.83e-9)
+    expected = 1e-6 * 10e-6 * math.sqrt(band)
+    assert model.input_noise(values, level=10e-6)[3] == pytest.approx(expected, rel=1e-9)
+    assert model.input_noise(values, level=5e-6)[3] == pytest.approx(expected / 2, rel=1e-9)
+    assert model.input_noise(values, level=10e-6)[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_reference_noise_moves_the_code_only_with_noise_on(tmp_path):
+    # a large slow gain error of the DAC moves a noisy run but not a quiet one
+    path = write_parameters(tmp_path / "reference.txt", reference_noise=3e-4,
+                            reference_corner=20e3)
+    quiet = loop_model.run(path, tmp_path, 10e-6, samples=1024, noise=False)
+    ideal = loop_model.run(None, tmp_path, 10e-6, samples=1024, noise=False)
+    assert np.array_equal(quiet, ideal)
+    noisy = [loop_model.run(path, tmp_path, 10e-6, samples=1024, noise=True, seed=seed)
+             for seed in (1, 2)]
+    assert not np.array_equal(noisy[0], noisy[1])
