@@ -27,9 +27,9 @@ xmcv   y    vcn  x    vss  sg13_hv_nmos w=20u l=1u     ; gm/I near 10 keeps its 
 
 * memory transistors and storage
 xma    x    ga   vss  vss  sg13_hv_nmos w=4u l=2u      ; overdrive near 0.8 V, gm 180 uS at 70 uA
-xca    ga   vss  cap_cmim w=19.6u l=19.6u              ; 0.58 pF, tau near 3.2 ns with gm; sampled noise gm sqrt(kT/C)
+xca    ga   vss  cap_cmim w=16u l=16u                  ; 0.38 pF, tau near 2.5 ns with gm
 xmb    x    gb   vss  vss  sg13_hv_nmos w=4u l=2u
-xcb    gb   vss  cap_cmim w=19.6u l=19.6u
+xcb    gb   vss  cap_cmim w=16u l=16u
 
 * memory switches with dummies
 * Each copier settles through its switch (near 5 k at 1.2 um, by hand) into 0.38 pF;
