@@ -10,7 +10,7 @@ JOBS     ?= 4
 BENCHES  := int1_step int1_loop int2_loop input_loop offset bias_startup \
             decision shifters wakeup convert powerdown input_tone
 
-.PHONY: all convert overload span_top comparator_threshold crossings test deps signoff pending clean $(BENCHES)
+.PHONY: all convert overload span_top comparator_threshold crossings test deps signoff times pending clean $(BENCHES)
 
 all: deps build/sequencer.vvp build/layout/integrator1.gds
 
@@ -73,6 +73,12 @@ test: all deps
 signoff: all
 	$(SIGNOFF) run signoff/integrator1.toml
 	$(SIGNOFF) run $(CONFIG)
+
+# analysis time of every run of the last sign-off, from each run's rusage,
+# against the cap of one run and the budget of the whole sign-off
+times:
+	$(PYTHON) bench/run_times.py build/signoff/integrator1 build/signoff/modulator \
+	  --run-minutes 20 --total-minutes 250
 
 pending:
 	@cat signoff/pending

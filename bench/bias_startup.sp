@@ -86,5 +86,6 @@ echo "ib_i1_ua = $&i1_ua"
 echo "ib_i2_ua = $&i2_ua"
 echo "ib_cmp_ua = $&cmp_ua"
 echo "v_ib_dac = $&v_dac"
+rusage all
 .endc
 .end

@@ -113,5 +113,6 @@ let bit_ok = nok eq 10
 echo "decide_ns = $&decide_ns"
 echo "dac_settle_ns = $&dac_settle_ns"
 echo "bit_ok = $&bit_ok"
+rusage all
 .endc
 .end

@@ -132,15 +132,18 @@ alter iprobe dc=0
 tran 0.1n $&tstop
 wrdata input_loop_low_base.txt i(vam1) i(vam2) i(vpin) v(xin.s11) v(xin.s12)
 alterparam istep=1u
+rusage all
 reset
 tran 0.1n $&tstop
 wrdata input_loop_low_step.txt i(vam1) i(vam2) i(vpin) v(xin.s11) v(xin.s12)
 alterparam ilevel=19u
 alterparam istep=0
+rusage all
 reset
 tran 0.1n $&tstop
 wrdata input_loop_high_base.txt i(vam1) i(vam2) i(vpin) v(xin.s11) v(xin.s12)
 alterparam istep=1u
+rusage all
 reset
 tran 0.1n $&tstop
 wrdata input_loop_high_step.txt i(vam1) i(vam2) i(vpin) v(xin.s11) v(xin.s12)

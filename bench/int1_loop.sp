@@ -42,8 +42,10 @@ echo "$&tper $&tph $&tgap $&tfirst" > int1_loop_timing.txt
 tran 0.1n 300n
 wrdata int1_loop_base.txt v(xint1.ga)
 alterparam iin=1u
+rusage all
 reset
 tran 0.1n 300n
 wrdata int1_loop_step.txt v(xint1.ga)
+rusage all
 .endc
 .end

@@ -64,11 +64,13 @@ save i(vout1)
 tran 0.2n 300n
 wrdata int1_step_normal.txt i(vout1)
 alterparam stretch2 = 93.6n
+rusage all
 reset
 save i(vout1)
 tran 0.5n 800n
 wrdata int1_step_long2.txt i(vout1)
 alterparam stretch1 = 93.6n
+rusage all
 reset
 save i(vout1) i(vref)
 tran 0.5n 1200n
@@ -95,17 +97,20 @@ alterparam stretch2 = 0
 alterparam ilight = $light
 alterparam ifirst = $firstplus
 alterparam tbit0 = 205.32n
+rusage all
 reset
 save i(vout1)
 tran 0.5n $&tstop
 wrdata int1_step_plus.txt i(vout1)
 alterparam ifirst = $firstzero
 alterparam tbit0 = 156.49n
+rusage all
 reset
 save i(vout1)
 tran 0.5n $&tstop
 wrdata int1_step_zero.txt i(vout1)
 alterparam ifirst = $firstminus
+rusage all
 reset
 save i(vout1)
 tran 0.5n $&tstop

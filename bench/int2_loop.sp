@@ -44,8 +44,10 @@ echo "$&tper $&tph $&tgap $&tfirst" > int2_loop_timing.txt
 tran 0.1n 300n
 wrdata int2_loop_base.txt v(xint2.ga)
 alterparam iin=2u
+rusage all
 reset
 tran 0.1n 300n
 wrdata int2_loop_step.txt v(xint2.ga)
+rusage all
 .endc
 .end

@@ -57,5 +57,6 @@ save i(vout1) v(bit)
 echo "$&tper $&tph $&tgap $&tfirst" > offset_timing.txt
 tran 0.5n 1730n
 wrdata offset_run.txt i(vout1) v(bit)
+rusage all
 .endc
 .end

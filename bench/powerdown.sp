@@ -34,5 +34,6 @@ meas tran ia avg i(vdda) from=1u to=2u
 meas tran id avg i(vddd) from=1u to=2u
 let idd_ua = -(ia + id) * 1e6
 echo "idd_ua = $&idd_ua"
+rusage all
 .endc
 .end

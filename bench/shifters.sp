@@ -109,5 +109,6 @@ meas tran ia_on avg i(vama) from=440n to=485n
 meas tran id_on avg i(vamd) from=440n to=485n
 let idd_static_na = 1e9*max(abs(ia_pd) + abs(id_pd), abs(ia_on) + abs(id_on))
 echo "idd_static_na = $&idd_static_na"
+rusage all
 .endc
 .end

@@ -50,6 +50,7 @@ echo "2.8e-6 3.6e-6" > startup_ramp_times.txt
 * ramp with pd high, released at 1.2 us
 alterparam pdhigh = 1.0
 alterparam tvddd = 1n
+rusage all
 reset
 save v(vdda) v(xdut.xbias.sin) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.dac_src) v(xdut.xbias.scmp) v(xdut.xint1.sdj) v(xdut.xint2.sja)
 tran 2n 3.6u
@@ -63,6 +64,7 @@ alterparam clocks = 1
 alterparam trst = 1u
 alterparam tdip = 1.2u
 alterparam vdip = 1.5
+rusage all
 reset
 save v(vdda) v(xdut.xbias.sin) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.dac_src) v(xdut.xbias.scmp) v(xdut.xint1.sdj) v(xdut.xint2.sja)
 tran 0.5n 4.4u

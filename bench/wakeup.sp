@@ -114,5 +114,6 @@ echo "ready_us = $&ready_us"
 echo "ready_late_ns = $&ready_late_ns"
 echo "reset_edges = $&reset_edges"
 echo "first_kept_ok = $&first_kept_ok"
+rusage all
 .endc
 .end
