@@ -13,6 +13,10 @@ input_loop: regulated input stage on the integrators' summing nodes
 .csparam tfirst={tfirst}
 .csparam tstop={tstop}
 
+* solver: KLU. At ss_cold Sparse 1.3 spent most of this bench factoring;
+* KLU reads the same figures at every corner (design notes, section 2.24).
+.option klu
+
 *------------------------------------------------------------------------------
 * Supplies and control
 *------------------------------------------------------------------------------

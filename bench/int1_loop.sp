@@ -6,6 +6,10 @@
 .csparam tgap={tgap}
 .csparam tfirst={tfirst}
 
+* solver: KLU. At ss_cold Sparse 1.3 spent most of this bench factoring;
+* KLU reads the same figures at every corner (design notes, section 2.24).
+.option klu
+
 * supplies and control
 vdda  vdda 0 {vdd}
 vpd   pds  0 0
