@@ -11,6 +11,10 @@
 .param tper=48.83n
 .param tramp=1u tdip=10 vdip={vdd} tvddd=1.2u pdhigh=0 tpd=1.2u clocks=0 trst=10
 
+* solver: KLU. At ss_cold Sparse 1.3 spent more than half of this bench
+* factoring; KLU reads the same figures (design notes, section 2.24).
+.option klu
+
 *------------------------------------------------------------------------------
 * Supplies, pd and int_reset from the chip, phases from the clock generator
 *------------------------------------------------------------------------------
