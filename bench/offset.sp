@@ -5,6 +5,10 @@
 .csparam tgap={tgap}
 .csparam tfirst={tfirst}
 
+* solver: KLU, which reads the same offset as Sparse 1.3 (design notes,
+* section 2.24)
+.option klu
+
 * supplies and control
 * The supply ramps up from zero and the bias starts up before the first
 * phase: with some mismatch draws the operating point at full supply fails
