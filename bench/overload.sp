@@ -24,8 +24,8 @@
 
 * solver: KLU. With Sparse 1.3 the run at ss_cold spent more than half its
 * time factoring the matrix; KLU gave the same decisions (design notes,
-* section 2.22). The other benches keep Sparse: at ss_cold KLU failed the
-* operating point of decision and stalled comparator_reset.
+* section 2.22). decision and comparator_reset keep Sparse: at ss_cold KLU
+* failed the operating point of the first and stalled the second.
 .option klu
 
 *------------------------------------------------------------------------------

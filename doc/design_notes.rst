@@ -651,7 +651,8 @@ time is the same to four digits.
 
 ``convert``, ``overload`` and ``int1_step`` therefore set ``.option klu``
 in the deck, and every other bench keeps Sparse; ``startup`` gains little
-(18 minutes at ss_cold with KLU against 20.5 with Sparse). ``int1_step``
+(18 minutes at ss_cold with KLU against 20.5 with Sparse). Section 2.24
+moves five more benches to KLU on later runs. ``int1_step``
 with KLU (``signoff sim``, first integrator extracted) against the same
 bench with Sparse in the sign-off run, settling and leak in %:
 
@@ -699,6 +700,308 @@ in 128, and two would fail. Sliding the window, every window that starts
 at ss_cold and 2 or more at ff_hot. The row runs outside
 CI (``make overload``, about an hour a corner) and stands in
 ``signoff/pending`` with these figures.
+
+2.24 Run time of the sign-off
+-----------------------------
+
+The sign-off must fit 250 CPU-minutes of analysis with the model and its
+characterisation added, with no run over 20 minutes, so that a machine
+twice as slow still ends inside CI's 120 minutes (review of the corners
+and layout, G1). Every deck now prints
+``rusage all`` at the end of its control block and before every
+``reset``, because ngspice's ``reset`` builds a new circuit whose counters
+start from zero. ``make times`` adds up the analysis time of every run of
+the last sign-off (``bench/run_times.py``) and fails when a run is over
+20 minutes or the whole is over 250. The figures below are the
+``Total analysis time`` of each run, from ``signoff sim`` at one corner with
+the first integrator extracted and every other block on its schematic,
+with four such runs and the other work of the machine sharing its eight
+cores. Times of runs that did not share the machine alike differ by 10 %
+or more, so a lever is judged by its time points as well.
+
+``convert`` at 6 uA and tt on the committed deck took 1 623 s of analysis,
+1 364 s of it matrix load (device evaluation), with 158 282 accepted and
+58 217 rejected time points and 759 234 Newton iterations, the same counts
+as in the clean-clone run of the review of the corners and layout. Its
+figures are those of the sign-off: 87 ones, ready_us 2.3931,
+bias_error_pct 0.00410, decide_max_ns 0.6908, error_pct 0.02 and
+power_mw 2.16.
+
+Where the steps go was read from a 46-cycle cut of ``convert`` at tt that
+stops every 0.5 ns over cycles 36 to 45 and prints the counts. Each stop
+adds a breakpoint, which caps the step between the clock edges, so the cut
+shows only where the rejected points lie. Of its 1 756 rejected points,
+98 % fall within 2 ns of the three phase edges (phi1 rising, phi1
+falling with phi2 rising, phi2 falling), where the phase gate, the
+switches and the comparator's latch switch, and almost none between them.
+The clk edges that the d_cosim bridges carry add accepted points but no
+rejected ones. The following cuts of ``convert`` at tt and 6 uA were each
+run with one change to the deck:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 16 16 14 12
+
+   * - Change
+     - Cycles
+     - Accepted / rejected
+     - Decisions
+     - power_mw
+     - Analysis (s)
+   * - none (1e-4, chgtol 1e-14)
+     - 60
+     - 29 713 / 10 638
+     - reference, 59
+     - 2.1609
+     - 404
+   * - reltol 1e-3
+     - 60
+     - 14 099 / 3 560
+     - the same 59
+     - 2.1622
+     - 166
+   * - reltol 3e-4
+     - 60
+     - 20 581 / 6 586
+     - the same 59
+     - 2.1618
+     - 243
+   * - chgtol 1e-13
+     - 60
+     - 16 534 / 4 285
+     - the same 59
+     - 2.1623
+     - 250
+   * - chgtol 1e-12
+     - 60
+     - 10 255 / 2 024
+     - the same 59
+     - 2.1695
+     - 138
+   * - reltol 3e-4, chgtol 1e-13
+     - 60
+     - 12 407 / 2 542
+     - same ones, order differs from decision 51
+     - 2.1594
+     - 141
+   * - reltol 1e-3, chgtol 1e-13
+     - 60
+     - 9 781 / 1 494
+     - the same 59
+     - 2.1704
+     - 122
+   * - photodiode junction as a linear 5 pF capacitor
+     - 40
+     - 20 747 / 6 688
+     - the same 39
+     - -
+     - 188, against 201
+
+The junction of the photodiode model does not set the step at reltol 1e-4,
+since a linear capacitor in its place changes the counts by 0.1 %. The step
+at the edges is held by the charge tolerance of small charges: raising
+chgtol from 1e-14 to 1e-13 C, the floor below which a charge is judged
+absolutely, removes 44 % of the accepted and 60 % of the rejected points.
+Every one of these levers, however, stopped full-length runs with
+"timestep too small". Where ngspice recorded a cause, it named the
+photodiode model's junction (``d.xpd.dj``) as the element that failed to
+converge. Runs that were stopped by hand once their lever had failed at
+another corner are left out:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 40 16
+
+   * - Options beside KLU
+     - Case
+     - Result
+     - Analysis (s)
+   * - reltol 1e-3
+     - tt, 6 uA
+     - stopped at 5.39 us
+     - 245
+   * - reltol 1e-3
+     - ss_cold, 6 uA
+     - stopped at 5.78 us
+     - 236
+   * - reltol 1e-3
+     - ff_hot, 6 uA
+     - 77 ones, bias_error_pct 0.00297, decide_max_ns 0.6491, error_pct 4.90
+     - 772
+   * - reltol 1e-3
+     - tt, 1 uA
+     - 36 ones, error_pct 0.08, power_mw 2.14
+     - 791
+   * - reltol 1e-3
+     - tt, 10 uA
+     - stopped at 2.96 us
+     - 132
+   * - reltol 1e-3
+     - tt, 19 uA
+     - 220 ones, error_pct 0.08, power_mw 2.18
+     - 791
+   * - reltol 1e-3, itl4 40
+     - tt and ss_cold, 115-cycle cuts
+     - stopped at 5.39 and 5.78 us, as without itl4
+     - 274, 271
+   * - reltol 3e-4
+     - tt and ss_cold, 115-cycle cuts
+     - finished
+     - 425, 424
+   * - reltol 3e-4
+     - ss_cold, 6 uA
+     - stopped at 8.23 us
+     - -
+   * - chgtol 1e-13
+     - tt, 6 uA
+     - stopped at 11.89 us
+     - 810
+   * - chgtol 1e-13
+     - ss_cold, 6 uA
+     - 97 ones, bias_error_pct 0.00605, decide_max_ns 0.7605, error_pct 4.86
+     - 1 008
+   * - reltol 3e-4, chgtol 1e-13
+     - tt, 6 uA
+     - 88 ones, bias_error_pct 0.00275, decide_max_ns 0.6997, error_pct 0.47
+     - 702
+   * - reltol 3e-4, chgtol 1e-13
+     - ss_cold, 6 uA
+     - stopped at 7.40 us
+     - -
+   * - reltol 3e-4, chgtol 1e-13
+     - ff_hot, 6 uA
+     - 76 ones, bias_error_pct 0.00422, decide_max_ns 0.6550, error_pct 5.39
+     - 708
+   * - reltol 3e-4, chgtol 1e-13
+     - tt, 1 uA
+     - stopped at 2.41 us
+     - -
+
+Where a run finished, its ones stay within one of the sign-off's, but
+bias_error_pct moves by up to 80 % of its value (0.00605 against 0.00337
+at ss_cold) and decide_max_ns in its third digit. ``convert`` therefore
+keeps the project's reltol of 1e-4, the default chgtol and KLU, and still
+takes about 27 minutes of analysis a run. Why Newton fails at the
+photodiode's junction once the step has shrunk was not found. The model is
+the bench's own, so a deck with a looser step control starts there, and
+not in the circuit.
+
+KLU, kept where it gives the same figures. ``input_loop``, ``int1_loop``,
+``int2_loop``, ``startup`` and ``offset`` now set ``.option klu``. At
+ss_cold Sparse 1.3 spent 60 % of these benches' analysis factoring. The
+figures with KLU against Sparse (``signoff sim``, each pair run side by
+side):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 36 34
+
+   * - Bench
+     - Corner
+     - Figures, Sparse / KLU
+     - Analysis, Sparse / KLU (s)
+   * - input_loop
+     - tt
+     - overshoot_pct 7.5428 / 7.5425
+     - 208 / 183
+   * - input_loop
+     - ss_cold
+     - overshoot_pct 4.2621 / 4.2618
+     - 716 / 162
+   * - input_loop
+     - ff_hot
+     - overshoot_pct 9.2620 / 9.2624
+     - 202 / 189
+   * - int1_loop
+     - tt
+     - overshoot_pct 0 / 0
+     - 96 / 90
+   * - int1_loop
+     - ss_cold
+     - overshoot_pct 0.0001 / 0
+     - 351 / 71
+   * - int1_loop
+     - ff_hot
+     - overshoot_pct 0 / 0
+     - 77 / 72
+   * - int2_loop
+     - tt
+     - overshoot_pct 0.1034 / 0.1034
+     - 86 / 78
+   * - int2_loop
+     - ss_cold
+     - overshoot_pct 0 / 0
+     - 340 / 70
+   * - int2_loop
+     - ff_hot
+     - overshoot_pct 0.2387 / 0.2390
+     - 90 / 82
+   * - startup
+     - tt
+     - startup_error_pct 0.0084 / 0.0084
+     - 466 / 381
+   * - startup
+     - ss_cold
+     - startup_error_pct 0.00369 / 0.00368
+     - 1 390 / 438
+   * - startup
+     - ff_hot
+     - startup_error_pct 0.00635 / 0.00635
+     - 492 / 510
+
+The loop gains, poles and other AC figures of ``input_loop`` agree in every
+printed digit. Its offset1_na, which no row reads, moves by 0.4 nA at
+ff_hot. KLU still fails the operating point of ``decision`` at
+ss_cold and stalled ``comparator_reset`` there (not finished after 12
+minutes, against 5 with Sparse), so both keep Sparse.
+
+A shorter ``startup``, with the dip case's reset released at 0.6 us and the
+dip at 0.8 us in place of 1 and 1.2 us, saved 8 % of the time points but
+read 0.0065 / 0.0156 / 0.0080 % at tt / ss_cold / ff_hot in place of
+0.0084 / 0.0037 / 0.0064 %. The reference has had less time before the
+dip, and the change was not kept.
+
+A larger maximum step in ``decision``, whose ``tran 10p`` holds every step
+to 10 ps, cut its run from 186 s to 65 s (50 ps) and 44 s (200 ps) at tt but
+moved dac_settle_ns from 1.2892 to 1.2574 and 1.4761, so the bench keeps
+10 ps.
+
+``offset``. Three samples of each deck (``signoff sim --samples 3`` at tt),
+offset_pct of samples 1 to 3 and the analysis time of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Deck
+     - offset_pct (%)
+     - Analysis (s)
+   * - committed, Sparse, cycles 4 to 24
+     - -0.1162, 0.0692, 0.1526
+     - 231, 244, 170
+   * - KLU
+     - -0.1162, 0.0692, 0.1528
+     - 166, 133, 142
+   * - reltol 1e-3
+     - -0.1451, 0.0653, 0.1092
+     - 78, 70, 70
+   * - cycles 4 to 14, run ended at 1.24 us
+     - -0.1112, 0.0684, 0.1541
+     - 103, 105, 117
+
+The first 0.5 us before the first phase, where the supply ramps and the
+reference starts, took 10 s of the 105 s of a sample, so an earlier first
+phase would save under a tenth and was not tried.
+
+The 30 samples of the KLU deck (``signoff sim`` of ``offset`` at tt, two
+runs at a time) read a mean of -0.19 % and 3 sigma of 1.00 % of span,
+-1.19 to 0.82 % as mean less and plus 3 sigma, the figures of the last
+sign-off, in 4 959 s of analysis (165 s a sample on a busier machine than
+the three side-by-side samples above). Read over cycles 4 to 14 alone, the
+same 30 runs give -0.17 % and 0.99 %, and the shortened deck on KLU gave
+exactly those figures in 3 298 s. The mean moves by 0.012 % of span, so the bench
+keeps its 20 cycles and takes KLU only. reltol 1e-3 moves single samples by
+up to 0.04 % and was not kept.
 
 3 Run time of each bench
 ========================
@@ -987,6 +1290,117 @@ if they started first.
 docstring, took 3 846 s (64.1 minutes) on a clean clone with an empty
 HOME, and its ``signoff run`` of the modulator 3 528 s (58.8 minutes), with
 every figure the same as in the run above.
+
+The analysis times below are the ``rusage`` figures of the runs of section
+2.24 (``signoff sim`` at one corner, first integrator extracted, other
+blocks schematic, four runs and the machine's other work sharing its eight
+cores), before and after the levers that were kept, in seconds a run and
+CPU-minutes a bench. ``convert`` was measured at tt and 6 uA only, and its
+sum counts that run six times, since its six runs took 28.7 to 30.9 minutes
+of wall time in the last sign-off. ``int1_loop`` runs again at the three
+corners in the drawn block's configuration. The offset figures are for 30
+samples, before as 30 times the mean of three measured samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 24 12 12 10
+
+   * - Bench
+     - Before, tt / ss_cold / ff_hot (s)
+     - After, tt / ss_cold / ff_hot (s)
+     - Before (CPU-min)
+     - After (CPU-min)
+     - Lever
+   * - convert
+     - 1 623 at tt, 6 uA
+     - unchanged
+     - 162.3
+     - 162.3
+     - none kept
+   * - int1_step
+     - 855 / 827 / 802
+     - unchanged
+     - 41.4
+     - 41.4
+     - not tried
+   * - startup
+     - 466 / 1 390 / 492
+     - 381 / 438 / 510
+     - 39.1
+     - 22.1
+     - KLU
+   * - input_loop
+     - 208 / 716 / 202
+     - 183 / 162 / 189
+     - 18.8
+     - 8.9
+     - KLU
+   * - int1_loop, twice
+     - 96 / 351 / 77
+     - 90 / 71 / 72
+     - 17.4
+     - 7.8
+     - KLU
+   * - int2_loop
+     - 86 / 340 / 90
+     - 78 / 70 / 82
+     - 8.6
+     - 3.8
+     - KLU
+   * - decision
+     - 186 / 221 / 170
+     - unchanged
+     - 9.6
+     - 9.6
+     - none kept
+   * - comparator_reset
+     - 73 / 305 / 91
+     - unchanged
+     - 7.8
+     - 7.8
+     - none kept
+   * - offset, 30 samples
+     - 215 a sample
+     - 165 a sample
+     - 107.5
+     - 82.7
+     - KLU
+   * - input_tone
+     - 26 / 93 / 24
+     - unchanged
+     - 2.4
+     - 2.4
+     -
+   * - shifters
+     - 57 / 49 / 58
+     - unchanged
+     - 2.7
+     - 2.7
+     -
+   * - powerdown
+     - 14 / 40 / 11
+     - unchanged
+     - 1.1
+     - 1.1
+     -
+   * - wakeup, bias_startup
+     - 10 / 9 / 12
+     - unchanged
+     - 0.5
+     - 0.5
+     -
+   * - Sum
+     -
+     -
+     - 419
+     - 353
+     -
+
+KLU saved 66 CPU-minutes, most of it at ss_cold. The sum of 353
+CPU-minutes stays above the budget of 250 before the model, its fault and
+the characterisation (about 36 more) are added, and ``convert`` at 27
+minutes stays above the cap of 20 minutes a run. ``convert`` alone takes
+162 CPU-minutes, and its tolerances could not be loosened (section 2.24).
 
 4 Crossings
 ===========

@@ -137,8 +137,9 @@ corners, `make overload` the recovery from a 30 uA overload at the three
 corners, `make span_top` the whole circuit at 20 uA at the three corners,
 and `make comparator_threshold` the comparator's threshold and hysteresis
 in 30 mismatch samples (design notes, section 5).
-`make signoff` runs the whole sign-off, both configurations. The design
-notes, section 3, give the run times.
+`make signoff` runs the whole sign-off, both configurations, and
+`make times` then adds up the analysis time that each of its runs printed.
+The design notes, section 3, give the run times.
 Continuous integration is `.ci/run`.
 
 ## 5 Files
