@@ -13,6 +13,10 @@ input_loop: regulated input stage on the integrators' summing nodes
 .csparam tfirst={tfirst}
 .csparam tstop={tstop}
 
+* solver: KLU. At ss_cold Sparse 1.3 spent most of this bench factoring;
+* KLU reads the same figures at every corner (design notes, section 2.24).
+.option klu
+
 *------------------------------------------------------------------------------
 * Supplies and control
 *------------------------------------------------------------------------------
@@ -132,15 +136,18 @@ alter iprobe dc=0
 tran 0.1n $&tstop
 wrdata input_loop_low_base.txt i(vam1) i(vam2) i(vpin) v(xin.ms1) v(xin.ms2)
 alterparam istep=1u
+rusage all
 reset
 tran 0.1n $&tstop
 wrdata input_loop_low_step.txt i(vam1) i(vam2) i(vpin) v(xin.ms1) v(xin.ms2)
 alterparam ilevel=19u
 alterparam istep=0
+rusage all
 reset
 tran 0.1n $&tstop
 wrdata input_loop_high_base.txt i(vam1) i(vam2) i(vpin) v(xin.ms1) v(xin.ms2)
 alterparam istep=1u
+rusage all
 reset
 tran 0.1n $&tstop
 wrdata input_loop_high_step.txt i(vam1) i(vam2) i(vpin) v(xin.ms1) v(xin.ms2)

@@ -6,6 +6,10 @@
 .csparam tgap={tgap}
 .csparam tfirst={tfirst}
 
+* solver: KLU. At ss_cold Sparse 1.3 spent most of this bench factoring;
+* KLU reads the same figures at every corner (design notes, section 2.24).
+.option klu
+
 * supplies and control
 vdda  vdda 0 {vdd}
 vpd   pds  0 0
@@ -42,8 +46,10 @@ echo "$&tper $&tph $&tgap $&tfirst" > int1_loop_timing.txt
 tran 0.1n 300n
 wrdata int1_loop_base.txt v(xint1.ga)
 alterparam iin=1u
+rusage all
 reset
 tran 0.1n 300n
 wrdata int1_loop_step.txt v(xint1.ga)
+rusage all
 .endc
 .end

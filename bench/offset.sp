@@ -5,6 +5,10 @@
 .csparam tgap={tgap}
 .csparam tfirst={tfirst}
 
+* solver: KLU, which reads the same offset as Sparse 1.3 (design notes,
+* section 2.24)
+.option klu
+
 * supplies and control
 * The supply ramps up from zero and the bias starts up before the first
 * phase: with some mismatch draws the operating point at full supply fails
@@ -57,5 +61,6 @@ save i(vout1) v(bit)
 echo "$&tper $&tph $&tgap $&tfirst" > offset_timing.txt
 tran 0.5n 1730n
 wrdata offset_run.txt i(vout1) v(bit)
+rusage all
 .endc
 .end
