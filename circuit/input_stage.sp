@@ -47,25 +47,28 @@ cw_iin iin  vss  50f                                     ; est. wire to the pad
 * Cascoded NMOS mirror, 12 uA units
 *------------------------------------------------------------------------------
 xnic   mi   vcn  mb   vss  sg13_hv_nmos w=40u l=0.5u   ; wide, its Vgs moves little over the span
-xnib1  mb   mi   ms1  vss  sg13_hv_nmos w=8u l=2u
+xnib1  mb   mi   ms1  vss  sg13_hv_nmos w=4u l=1u       ; small gates, whose charge the filter would take from mi
 xrib1  ms1  vss  vss  rppd w=0.5u l=40u                  ; 21 k, 0.25 V at 12 uA
-xnib2  mb   mi   ms2  vss  sg13_hv_nmos w=8u l=2u
+xnib2  mb   mi   ms2  vss  sg13_hv_nmos w=4u l=1u
 xrib2  ms2  vss  vss  rppd w=0.5u l=40u
 
 * The outputs' gates follow mi through a 1.5 MHz low-pass. The regulation
 * amplifier's noise drives the photodiode's capacitance and rises towards the
 * clock, where the first integrator's sampling would fold it into the band.
-xrf    mi   mo   vss  rppd w=0.5u l=96u                  ; 50 k
-xcf    mo   vss  cap_cmim w=37u l=37u                    ; 2 pF
+* The filter's capacitor draws its charge from mi, whose voltage is a
+* nonlinear function of the current, so it is kept small: 2 pF gave -64 dBc
+* of second harmonic at 40 kHz (design notes, section 7.5).
+xrf    mi   mo   vss  rppd w=0.5u l=385u                 ; 200 k
+xcf    mo   vss  cap_cmim w=18.3u l=18.3u                ; 0.5 pF
 
 xn1c   in1  vcn  m1   vss  sg13_hv_nmos w=40u l=0.5u
-xn1b1  m1   mo   s11  vss  sg13_hv_nmos w=8u l=2u
+xn1b1  m1   mo   s11  vss  sg13_hv_nmos w=4u l=1u
 xr1b1  s11  vss  vss  rppd w=0.5u l=40u
-xn1b2  m1   mo   s12  vss  sg13_hv_nmos w=8u l=2u
+xn1b2  m1   mo   s12  vss  sg13_hv_nmos w=4u l=1u
 xr1b2  s12  vss  vss  rppd w=0.5u l=40u
 
 xn2c   in2  vcn  m2   vss  sg13_hv_nmos w=20u l=0.5u
-xn2b   m2   mo   s2   vss  sg13_hv_nmos w=8u l=2u
+xn2b   m2   mo   s2   vss  sg13_hv_nmos w=4u l=1u
 xr2b   s2   vss  vss  rppd w=0.5u l=40u
 cw_mi  mi   vss  20f                                     ; est. wire
 cw_mo  mo   vss  20f                                     ; est. wire
