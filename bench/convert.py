@@ -14,7 +14,8 @@ The deck writes convert_out.txt (dout, ready, clk) and convert_params.txt
 (iin, period, pd release, VDDD). dout is sampled half a period after each
 rising clk edge, from the edge on which ready rises, for 256 outputs. The
 decoded input is 25 uA x mean - 2.5 uA, and error_pct is its distance from
-iin in % of the span.
+iin in % of the span. The deck itself prints ready_us, bias_error_pct and
+power_mw, which are passed on.
 
 convert_bit.txt (p2, which is phi2 after the phase gate, and the
 comparator's latched bit, both VDDA levels) gives decide_max_ns: over the
@@ -32,6 +33,7 @@ import sys
 import numpy as np
 
 DECK = pathlib.Path("bench/convert.sp")
+DECK_FIGURES = ("ready_us", "bias_error_pct", "power_mw")
 SPAN = 20e-6
 DAC_FULL = 25e-6
 DAC_LOW = 2.5e-6
@@ -146,9 +148,13 @@ def main():
 
     iin = float(os.environ.get("SIGNOFF_IIN", "6e-6"))
     try:
-        spice.simulate(DECK, "convert", params={"iin": iin})
+        printed = spice.simulate(DECK, "convert", params={"iin": iin})
         folder = spice.run_folder()
-        iin, bits, delays = read_run(folder)
+        _, bits, delays = read_run(folder)
+        for name in DECK_FIGURES:
+            if name not in printed:
+                raise ValueError(f"the deck printed no {name}")
+            print(f"{name} = {printed[name]:.6g}")
         report(iin, bits, delays)
 
         # the model from the same reset state, characterised at this input

@@ -51,7 +51,7 @@ def run(parameters, folder, level, peak=0.0, tone_bin=0, samples=KEPT, lead=0,
     program = build(folder)
     output = folder / f"{name}.txt"
     output.unlink(missing_ok=True)
-    arguments = ["vvp", "-n", str(program), f"+level={level!r}", f"+peak={peak!r}",
+    arguments = ["vvp", "-n", str(program), f"+level={float(level)!r}", f"+peak={float(peak)!r}",
                  f"+tone_bin={tone_bin}", f"+samples={samples}", f"+lead={lead}",
                  f"+model_noise={int(noise)}", f"+model_seed={seed}", f"+out={output}"]
     if parameters is not None:
@@ -59,7 +59,7 @@ def run(parameters, folder, level, peak=0.0, tone_bin=0, samples=KEPT, lead=0,
     result = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "FATAL" in log or "ERROR" in log:
+    if result.returncode != 0 or any(word in log for word in ("FATAL", "ERROR", "WARNING")):
         raise ModelError(f"the model run failed; see {folder / (name + '.log')}")
     try:
         return sndr.read_bits(output)

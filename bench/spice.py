@@ -22,9 +22,11 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
-# lines of an ngspice log that void a run
+# lines of an ngspice log that void a run; a singular matrix that gmin or
+# source stepping then recovers is only a warning, and a failed operating
+# point prints an error of its own
 FAILURES = re.compile(r"(^Error|\berror\b|Timestep too small|simulation\(s\) aborted|"
-                      r"doAnalyses|no such vector|is not defined|singular matrix)",
+                      r"doAnalyses|no such vector|is not defined)",
                       re.IGNORECASE)
 
 

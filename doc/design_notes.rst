@@ -1785,9 +1785,19 @@ referred to the summing node by the gain of a test current at x at
   difference of two samples half a period apart, weight
   2 sin^2(pi f T / 2), so their low-frequency noise cancels.
 * The input stage, the DAC and every other block enter in phi1 alone,
-  with weight 1. The reference's share through the DAC is read from the
-  DAC's outputs through noiseless 1 ohm resistors.
+  with weight 1.
+* The reference's share through the DAC is read from the DAC's high level
+  through a noiseless 1 ohm resistor. It lies in and near the band (its
+  density falls by 3 dB near 1 MHz), so consecutive outputs share it. The
+  model therefore takes it as a slow relative error of both DAC levels, a
+  first-order process with that density in the band and that corner,
+  rather than as draws a sample: its effect is the relative error times the
+  DAC's mean level, which equals the input.
 * The photodiode's own noise is left out.
+* The operating point starts with gmin stepping, and 1 Tohm from every
+  node to ground (``rshunt``) keeps the matrix regular when a change of
+  the circuit would leave the frozen phase without an operating point; its
+  noise is below 0.2 fA/rtHz.
 * The power folded into the band is the weighted density up to 160 kHz
   plus the density at each multiple of the clock times 320 kHz. Each
   per-sample draw of the model carries 64 times that power, so that its
@@ -1795,7 +1805,8 @@ referred to the summing node by the gain of a test current at x at
 
 The input-referred noise of the model bench is the first integrator's two
 draws a cycle over 64, plus the second integrator's over 64 times
-(pi/64)^2 / 3 / copy_gain^2, through the input stage's gain.
+(pi/64)^2 / 3 / copy_gain^2, plus the reference's relative density over
+160 kHz times the 10 uA level, through the input stage's gain.
 
 7.4 Figures at the three corners
 --------------------------------
@@ -1868,34 +1879,113 @@ figures are given in the following table.
 
 The model's SNDR with two other seeds read 44.76 and 44.25 dB at tt.
 
-7.5 The SNDR shortfall (unmet)
-------------------------------
+7.5 Noise near the clock, and what it cost the input tone
+---------------------------------------------------------
 
-The characterised model misses the specification's 54 dB at every corner.
-Without noise it reads 65 to 67 dB, near the plan's 66 dB, so the noise
-sets it. The first integrator's noise in the band at tt is 20.7 nA against
-the plan's 5.8 nA. Its parts, as per-sample rms over both phases at tt, are
-the input stage 135 nA, the reference through the copier sources 72 nA,
-the copier sources and conveyor 47 nA, the reference through the DAC 26 nA,
-the sampling memory 22 nA, the holding memory 21 nA and the DAC 10 nA. The
-sampling memory's share agrees with gm sqrt(kT/C), about 19 nA. Rerunning
-the model with one part taken out reads, at tt, 49.5 dB without the input
-stage's share, 45.8 dB without the reference's share through the sources
-and 45.4 dB without the sources', so the input stage sets the shortfall
-and the other parts still leave about 5 dB to find (the same runs read
-50.6 and 48.6 dB without the input stage at ss_cold and ff_hot).
+The first characterised model missed the specification's 54 dB at every
+corner (44.9, 46.3 and 43.8 dB at tt, ss_cold and ff_hot, ``signoff sim``
+of ``model`` on the design before this section's changes). Without noise
+it read 65 to 67 dB, so the noise set it: 20.7 nA in the band at tt
+against the plan's 5.8 nA. Per sample over both phases at tt, the input
+stage gave 135 nA, the reference through the copier sources 72 nA, the
+copier sources and conveyor 47 nA, the reference through the DAC 26 nA, the
+sampling and holding memories 22 and 21 nA and the DAC 10 nA. The input
+stage's current density at the first summing node rose from 1.7 pA/rtHz at
+100 kHz to 20 pA/rtHz at 20.5 MHz, where the regulation amplifier's input
+noise drives the photodiode's capacitance, and the first integrator's
+sampling folds it into the band. Its largest sources were the amplifier
+load's bias diode ``xnab`` (mirrored ten times into ``xnal`` with 0.15 pF on
+vna), ``xnal`` and ``xpam``. The plan's budget counted each copier's sampled
+noise and the band's share of white sources, and no folding near the clock.
 
-The input stage's noise is not in its band but near the clock. Its current
-density at the first summing node rises from 1.7 pA/rtHz at 100 kHz to
-20 pA/rtHz at 20.5 MHz (tt), where the regulation amplifier's input noise
-drives the photodiode's capacitance, and the first integrator, which
-samples the current at the end of phi1, folds it into the band. The
-largest contributors at the clock are the amplifier load's bias diode
-``xnab`` (16 pA/rtHz), mirrored ten times into ``xnal`` with only 0.15 pF on
-vna, then ``xnal``, ``xpam``, ``xrab`` and ``xpab``. The plan's budget counted
-each copier's sampled noise and the band's share of white sources, and no
-folding of noise near the clock. No circuit was changed here, and
-``model_sndr`` stays in ``signoff/pending``.
+The design now keeps noise near the clock away from the integrators:
+
+1. vna, the amplifier load's gate, carries 2 pF instead of 0.15 pF, so
+   ``xnab``, ``xpab`` and ``xrab`` no longer reach the load near the clock.
+2. The input mirror's outputs take their gates from mi through a low-pass
+   of 200 kohm and 0.5 pF, near 1.5 MHz with the gates. Its resistor's own
+   noise adds about 1 nA in the band.
+3. Each consumer's gate line of the reference (ib_in, ib_i1, ib_i2) is held
+   to VDDA by 2 pF in the bias block, about a 2 MHz corner with the
+   consumers' diodes, so the reference's noise near the clock no longer
+   reaches the copier sources.
+4. The reference's noise through the DAC is modelled as a slow relative
+   error of the DAC's levels (section 7.3), which it is; as draws a sample
+   it had been counted at the levels' rms rather than at their mean.
+
+The model bench's figures with these changes are given in section 7.4.
+The frozen-phase estimate at tt then reads, per sample over both phases,
+the copier sources 31 nA, the sampling and holding memories 24 and 21 nA,
+the input stage 21 nA, the DAC 10 nA and the reference through the copier
+sources 7 nA. The first integrator's own devices alone leave about 54.7 dB
+at ff_hot, so the row's margin is set by the first integrator.
+
+The mirror's output filter costs linearity, because its capacitor and the
+outputs' gates draw their charge from mi, whose voltage is a nonlinear
+function of the current, and because the gates' capacitance moves with
+their voltage behind the filter's resistor. The trials, ``signoff sim`` of
+``input_tone`` and ``model`` on the schematic blocks with the first
+integrator extracted, are given in the following table (harmonics in dBc,
+SNDR in dB; the mirror's devices 8/2 um unless noted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Filter
+     - input_tone, tt / ss_cold / ff_hot
+     - model SNDR, tt / ss_cold / ff_hot
+     - Kept
+   * - none (the landed input stage)
+     - -76.5 / -72.1 / -78.2
+     - 44.9 / 46.3 / 43.8
+     - no
+   * - 50 kohm, 2 pF
+     - -64.4 at tt
+     - 55.0 / 55.8 / 54.5
+     - no, the tone
+   * - 200 kohm, 0.5 pF
+     - -70.2 / -69.3 / -70.5
+     - not run
+     - no, the tone
+   * - 330 kohm, 0.3 pF
+     - -70.1 / -69.4 / -70.3
+     - not run
+     - no, the tone
+   * - 330 kohm alone (the gates' capacitance)
+     - -71.7 at tt
+     - not run
+     - no
+   * - 100 kohm, 0.25 pF
+     - -72.8 / -70.6 / -73.4
+     - 55.1 / 55.3 / 53.7
+     - no, the SNDR at ff_hot
+   * - 200 kohm, 0.5 pF, mirror 4/1 um
+     - -72.2 / -69.2 / -73.5
+     - 54.5 / 55.6 / 54.3
+     - yes
+
+Three more changes were tried and dropped. Storage capacitors 1.5 times
+larger in the first integrator (19.6 um square) took its noise down by
+1.8 dB, but ``int1_step`` then read a settling error of 0.42, 0.56 and
+0.28 % at tt, ss_cold and ff_hot against 0.25 % (``signoff sim``,
+extracted), since the copier settles as a single pole whose time constant
+rose by 1.5; the drawn storage stays as it is. Twice the degeneration of
+the first integrator's sources (every resistor of the cell 116 um long)
+and of the DAC's units took the estimate down by only 0.4 dB together, and
+source degeneration of ``xnal`` (15 kohm) raised the input stage's share
+from 21 to 25 nA a sample at ff_hot, through the resistor's own noise.
+
+The kept filter meets ``model_sndr`` at every corner, but ``input_tone``
+reads -69.2 dBc at ss_cold against the project's -70 dBc, where the input
+stage without the filter already read -72.1 dBc. That row stands in
+``signoff/pending``. Its distortion, 1.2 nA of second harmonic at the
+-6 dBFS tone, would take the model's 55.6 dB at ss_cold to about 55.4 dB
+if the model carried it, which it does not. A wider margin on both rows
+needs less of the first integrator's own noise, which means a larger
+storage capacitor with a copier that settles faster (a wider memory
+switch); that belongs to the repair of the first integrator's switches
+and dummies.
 
 7.6 Agreement with the transistors
 ----------------------------------

@@ -83,7 +83,7 @@ run.
        sequencer's routed netlist as kit cells on its own VDDD branch: 0.0080,
        0.00088 and 0.391 uA at tt, ss_cold and ff_hot, of which the
        sequencer draws 0.0073, 0.00061 and 0.359 uA (``signoff sim``; design
-       notes, section 7.4).
+       notes, section 6.4).
    * - R7
      - A floating iin rises to VDDA + 0.31 V under light in power-down.
      - Medium
