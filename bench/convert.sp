@@ -15,6 +15,10 @@
 * failed the operating point of the first and stalled the second.
 .option klu
 
+* reltol 1e-3 halves the run against signoff's 1e-4 and keeps every figure
+* of the rows (design notes, section 2.25); it needs the photodiode's shunt.
+.option reltol=1e-3
+
 * supplies
 * Both ramp up from zero in power-down, because the power-down state leaves
 * nodes between off devices that the operating point cannot settle at the

@@ -12,11 +12,14 @@ iph    cathode junction pwl(0 {i0} {t1} {i0} {t1+tedge} {i1} {t2} {i1} {t2+tedge
 +                           {t3} {i2} {t3+tedge} {i3} {t4} {i3} {t4+tedge} {i4})
 itone  cathode junction sin(0 {ia} {fa} {ta})
 
-* junction, dark current, series resistance, pad
+* junction, dark current, shunt and series resistance, pad
 * The dark current is a source of its own because a diode's saturation current
-* would grow a thousandfold by 85 C.
+* would grow a thousandfold by 85 C. Without the shunt the junction is a
+* node that only a reverse-biased diode holds, where Newton's method failed
+* in the whole-circuit decks at a looser reltol (design notes, section 2.25).
 dj     junction cathode photojunction
 idark  cathode  junction 1n
+rsh    junction cathode 10g                      ; 0.1 nA at 1 V of reverse bias
 rs     junction anode 20
 cpad   anode    0     1p
 

@@ -1003,6 +1003,76 @@ exactly those figures in 3 298 s. The mean moves by 0.012 % of span, so the benc
 keeps its 20 cycles and takes KLU only. reltol 1e-3 moves single samples by
 up to 0.04 % and was not kept.
 
+2.25 A shunt across the photodiode, and reltol 1e-3 in convert
+-------------------------------------------------------------
+
+Every looser tolerance of section 2.24 stopped full-length ``convert`` runs
+in the photodiode model's junction, a node that only the reverse-biased
+diode, the photocurrent and the 20 ohm series resistor touch. A real
+monitor photodiode has a shunt resistance as well, and the model now has
+10 Gohm across the junction, 0.1 nA at its 1 V of reverse bias beside the
+1 nA of dark current. With the shunt, 115-cycle cuts of ``convert`` at
+reltol 1e-3 ran past the times at which the runs without it had stopped
+(5.39 us at tt and 5.78 us at ss_cold), and the full-length runs finished
+at every point. ``convert`` therefore sets ``.option reltol=1e-3`` after
+signoff's options.
+
+The full-length runs with the shunt and reltol 1e-3 (``signoff sim`` of
+``convert`` on a copy of the design of section 7.5, first integrator
+extracted) are compared in the following table with the sign-off run of
+the same design without them (``signoff run`` on a clean clone; both ran
+at the same time on the machine's eight cores, with up to six more runs
+sharing them).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 18 18 20
+
+   * - Point
+     - ones, 1e-4 / 1e-3
+     - ready_us
+     - bias_error_pct
+     - decide_max_ns
+     - analysis (s), 1e-4 / 1e-3
+   * - tt, 6 uA
+     - 87 / 87
+     - 2.39308, both
+     - 0.1855 / 0.1850
+     - 0.6907 / 0.6949
+     - 3 347 / 1 693
+   * - ss_cold, 6 uA
+     - 97 / 96
+     - 2.39311, both
+     - 0.6208 / 0.6204
+     - 0.7567 / 0.7595
+     - 3 493 / 1 592
+   * - ff_hot, 6 uA
+     - 76 / 77
+     - 2.39307, both
+     - 0.0400 / 0.0392
+     - 0.6442 / 0.6491
+     - 3 403 / 1 732
+   * - tt, 1 uA
+     - 35 / 35
+     - 2.39308, both
+     - 0.1855 / 0.1849
+     - 0.6906 / 0.6948
+     - 3 172 / 1 478
+   * - tt, 10 uA
+     - 128 / 128
+     - 2.39308, both
+     - 0.1829 / 0.1823
+     - 0.6908 / 0.6949
+     - 3 401 / 1 609
+
+power_mw at tt read 2.1590 / 2.1606, 2.1386 / 2.1402 and 2.1708 / 2.1731 at
+6, 1 and 10 uA. The run at 19 uA read 221 ones with reltol 1e-3 (219 and
+220 in earlier runs at 1e-4). The ones agree within one in 256, the
+wake-up to the digit, and the other figures to the digits that their rows
+judge. Accepted time points fell from 158 587 to 73 726 at tt, and the
+analysis time by a factor of 2.0 to 2.2. The other benches keep signoff's
+reltol of 1e-4.
+
 3 Run time of each bench
 ========================
 
