@@ -1004,7 +1004,7 @@ keeps its 20 cycles and takes KLU only. reltol 1e-3 moves single samples by
 up to 0.04 % and was not kept.
 
 2.25 A shunt across the photodiode, and reltol 1e-3 in convert
--------------------------------------------------------------
+--------------------------------------------------------------
 
 Every looser tolerance of section 2.24 stopped full-length ``convert`` runs
 in the photodiode model's junction, a node that only the reverse-biased
