@@ -27,7 +27,7 @@ import numpy as np
 
 SETTLE_MARGIN = 1e-9      # sample this long before a phase ends
 RELEASE_CYCLE = 3         # first sample after reset, released at the fall of phi1 in cycle 2
-FIRST_HELD = 6            # the input has settled from its first-cycle level by here
+FIRST_HELD = 26           # the input stage's output filter has settled from the first-cycle level
 LEAST_CYCLES = 40         # cycles the leak fit must span
 RUNS = ("normal", "long2", "long", "plus", "zero", "minus")
 

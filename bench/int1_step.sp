@@ -1,7 +1,7 @@
 * int1_step: first integrator, settling of a 25 uA step and leak of a held state
 .param tper=48.83n tph=23.4n tgap=1n tfirst=10n stretch1=0 stretch2=0
 .param ilight=22.5u ifirst=22.5u tbit0=1 tlatch=1.3n
-.param cycles=50
+.param cycles=68
 .csparam tper={tper}
 .csparam tph={tph}
 .csparam tgap={tgap}

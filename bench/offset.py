@@ -17,8 +17,8 @@ import numpy as np
 
 SPAN = 20e-6
 DAC_STEP = 25e-6
-FIRST = 4                 # first sampled cycle after reset
-PATTERNS = 2              # whole patterns of ten cycles
+FIRST = 14                # the first ten cycles after reset still settle
+PATTERNS = 1              # one whole pattern of ten cycles
 SETTLE_MARGIN = 1e-9
 
 

@@ -1,9 +1,10 @@
 * offset: reading at zero input, DAC code one in ten
-.param tper=48.83n tph=23.4n tgap=1n tfirst=500n
+.param tper=48.83n tph=23.4n tgap=1n tfirst=1.6u
 .csparam tper={tper}
 .csparam tph={tph}
 .csparam tgap={tgap}
 .csparam tfirst={tfirst}
+.csparam tstop={tfirst+1230n}
 
 * solver: KLU, which reads the same offset as Sparse 1.3 (design notes,
 * section 2.24)
@@ -13,8 +14,12 @@
 * The supply ramps up from zero and the bias starts up before the first
 * phase: with some mismatch draws the operating point at full supply fails
 * (timestep too small at the photodiode junction), and a ramp from zero has
-* a trivial one. The first phase comes 0.3 us after the release of pd, by
-* which time the bias has settled.
+* a trivial one. The first phase comes 1.4 us after the release of pd, and
+* the integrators leave reset 1.5 us after it, as in a conversion, where
+* they leave it on the 32nd clock edge (1.56 us). By then the input stage's
+* 2 pF at vna has charged from its 2 uA and its output filter has settled;
+* 0.3 us after the release they had not, and the drift read 7 to 10 % of
+* span at tt in every mismatch sample (design notes, section 2.26).
 vdda  vdda 0 pwl(0 0 100n {vdd})
 * pd follows the supply up and falls at 200 ns, which arms the reference's
 * start-up as a wake-up does.
@@ -59,7 +64,7 @@ xdac  vdda 0 pd_a bit bit_b sum1 sum2 dump ib_dac dac
 .control
 save i(vout1) v(bit)
 echo "$&tper $&tph $&tgap $&tfirst" > offset_timing.txt
-tran 0.5n 1730n
+tran 0.5n $&tstop
 wrdata offset_run.txt i(vout1) v(bit)
 rusage all
 .endc

@@ -37,7 +37,7 @@ xrcn   rcb  vss  vss  rppd w=0.5u l=470u                 ; 245 k, puts mb near 0
 * Regulated common-gate input
 *------------------------------------------------------------------------------
 xpcg   mi   vg   cgs  cgs  sg13_hv_pmos w=6u   l=0.45u
-xrcg   iin  cgs  vss  rppd w=1u l=38u
+xrcg   iin  cgs  vss  rppd w=1u l=76u                   ; 20 k, keeps the input pole well under vg's; 10 k rang 12 % at ff_hot
 xpam   vg   iin  vdda vdda sg13_hv_pmos w=16u  l=0.45u ng=2
 xnal   vg   vna  vss  vss  sg13_hv_nmos w=5u   l=0.53u ng=2  ; 20 uA
 cw_vg  vg   vss  5f                                      ; est. wire

@@ -1073,6 +1073,77 @@ judge. Accepted time points fell from 158 587 to 73 726 at tt, and the
 analysis time by a factor of 2.0 to 2.2. The other benches keep signoff's
 reltol of 1e-4.
 
+2.26 The offset bench read the input stage's start-up
+------------------------------------------------------
+
+With the input filter and the 2 pF on vna of section 7.5, ``offset`` read
+6.4 to 10.7 % of span (mean less and plus 3 sigma, 30 samples at tt, the
+sign-off run of ``.ci/run`` on the design of that section), every sample
+between 6.9 and 9.7 %. The deck released pd 0.3 us before the first phase
+and read the first integrator's drift over cycles 4 to 24. The 2 pF on vna
+charges from the 2 uA of ``xpab``, and the output filter follows mi with
+100 ns, so the input stage's outputs were still moving over the whole
+window, and their movement was read as offset. In a conversion the
+integrators leave reset on the 32nd clock edge (1.56 us after the release)
+and the first kept output comes 17 cycles later.
+
+The deck now releases pd 1.4 us before the first phase, so the integrators
+leave reset 1.5 us after the release, and ``bench/offset.py`` reads one
+pattern of ten cycles from cycle 14, since the first pattern after reset
+still carried a transient of about 100 ns (the steps of the copy fell from
+0.62 to 0.43 uA a cycle over it). On four samples at tt (``signoff sim
+--samples 4``, schematic input stage) the reading of cycles 14 to 24 and
+that of cycles 24 to 34 differ by 0.05 to 0.09 % of span, and the four
+read -0.65 to 0.22 %. One pattern instead of two keeps the deck at 25
+cycles, 245 s of analysis a sample with the machine's eight cores busy.
+
+The same start-up reached ``int1_step``'s leak fit, which began at cycle
+6. Its runs at different photocurrents differ in the filter's settling, so
+the fit read 0.274, 0.438 and 0.203 % a cycle at tt, ss_cold and ff_hot in
+that sign-off run. The fit now begins at cycle 26 and the deck runs 68
+cycles instead of 50. ``signoff sim`` of ``int1_step`` (first integrator
+extracted, the input stage of section 2.28) then read a leak of 0.068,
+0.128 and 0.246 % and a settling error of 0.0092, 0.0095 and 0.0046 %.
+
+2.27 The photodiode's junction capacitance
+------------------------------------------
+
+The sign-off run of ``.ci/run`` on the design of section 2.25 stopped
+every ``convert`` run at 6 uA and the run at 10 uA with "timestep too
+small" between 6.3 and 6.6 us, although the runs of section 2.25 had
+finished. They differed only in the order of two lines of the photodiode
+model, and a copy of the committed design stopped the same way at tt on
+this machine at 10.96 us, with the junction diode named as the trouble.
+A diode's charge enters its own convergence test as a current, so at a
+small time step its capacitance makes the test fail for a change of the
+junction voltage far below what the node's own tolerance allows. The
+junction's capacitance now stands beside the diode as a linear capacitor,
+5.4 pF, the 8 pF junction (m 0.5, vj 0.6) at the 0.7 V of reverse bias
+that ``input_loop`` reads at ff_hot (0.80 V at tt, 0.90 V at ss_cold,
+5.2 and 5.1 pF). The signal moves that bias by millivolts. The diode
+still clamps the junction in power-down, when the light has nowhere else
+to go. ``signoff sim`` of ``convert`` at tt, 6 uA, with reltol 1e-3 then
+ran to its end in 778 s of analysis with 87 ones, ready_us 2.39308,
+bias_error_pct 0.1847 and power_mw 2.1607, the figures of section 2.25.
+
+2.28 The input loop's damping
+-----------------------------
+
+``input_loop`` reads the regulation loop at the mirror's input side,
+ahead of the output filter, where it read 11.1, 7.3 and 12.3 % of
+overshoot at tt, ss_cold and ff_hot against 10 % (sign-off run of
+``.ci/run`` on the design of section 7.5). The loop has two poles, the
+input node's (the photodiode's capacitance against the common-gate
+device's transconductance) and vg's, and vg's is the higher. 40 fF more
+on vg took the overshoot at ff_hot to 33.9 %. The common-gate device's
+source resistor ``xrcg`` now has 20 kohm instead of 10 kohm, which lowers
+the input node's pole further below vg's, most at the top of the span.
+``signoff sim`` of ``input_loop`` then read 3.1, 1.7 and 5.5 %
+(photodiode junction as in section 2.27), a margin of 45 % at ff_hot.
+The resistor takes 0.24 V more headroom at 24 uA, and vg at 20 uA sat at
+1.11, 0.57 and 1.64 V. ``input_tone`` read -72.2, -69.4 and -73.6 dBc, and
+the model's SNDR 54.99, 55.21 and 54.14 dB (``signoff sim``, same design).
+
 3 Run time of each bench
 ========================
 

@@ -61,18 +61,22 @@ run.
      - Copier bias, conveyor bias and the holding copier's noise took INT1
        to 6.0 to 6.4 nA, so SNDR fell to 53.1 to 54.6 dB at ff_hot.
      - High
-     - Every noise-carrying current source is degenerated with rppd.
+     - Every noise-carrying current source is degenerated with rppd. The
+       characterised model then showed noise near the clock folded into
+       the band (43.8 to 46.3 dB), so the input mirror's outputs are
+       filtered, the reference's gate lines are held to VDDA by 2 pF, and
+       the amplifier load's gate carries 2 pF (design notes, section 7.5).
      - ``model_sndr`` at every corner (``model``), with each copier's,
-       the DAC's and the input stage's noise from ``.noise``: unmet, 43.8 to
-       46.3 dB, because the input stage's noise near the clock folds into
-       the band (design notes, section 7.5).
+       the DAC's, the input stage's and the reference's noise from
+       ``.noise``; the planted fault ``input_filter_bypass`` fails it.
    * - R5
      - 4.7 pF of photodiode and pad on a mirror input of 1/gm gives a
        57 to 84 ns pole that moves with signal, HD2 -50 dBc at -6 dBFS.
      - High
      - Grounded-gate regulated input with loop gain of 30 or more.
-     - ``input_stability`` (``input_loop``), ``input_tone`` and the model's
-       input gain and pole (``model``, 7.8 to 8.0 ns of delay).
+     - ``input_stability`` (``input_loop``), ``input_tone`` (unmet at
+       ss_cold, listed in ``signoff/pending``) and the model's input gain
+       and pole (``model``, 110 to 153 ns with the output filter).
    * - R6
      - Running phases in power-down draw about 149 uA from the clock pins,
        and the d_cosim sequencer draws nothing.
@@ -102,11 +106,12 @@ run.
      - One output moves a 256-output mean by 0.49% of span, so a 1%
        agreement row is within quantisation of two runs 100 nA apart.
      - High
-     - Model DC error within 20 nA, its parameters taken at 6 uA, the same
-       reset state and release timing, no noise for this row.
-     - ``agreement``: the model's entry point is built
-       (``bench/loop_model.py``, design notes, section 7.6); convert does not
-       print the row yet.
+     - Model DC error within 20 nA, its parameters taken at the converted
+       input, the same reset state and release timing, no noise for this
+       row.
+     - ``agreement`` (``convert``: the whole circuit and the model,
+       characterised at the same corner and input, in one run; design
+       notes, section 7.6).
    * - R10
      - An offset total of 1.85% of span fails a 30-sample 3 sigma estimate
        one time in five.
@@ -304,3 +309,81 @@ come from the schematic netlists with estimated wire loads.
      - Medium
      - ``offset``: the DAC's bit now comes from a comparator latch of its own, its input forced to +-5 uA; at tt without mismatch the reading moved from -0.150 % to -0.193 % of span (design notes, section 2.21). ``decision``: not yet built. A deck with the real integrators, dump copier and second integrator's copy, and DAC copies held at each code on the same lead voltages, read 1.5 to 4.6 ns at tt from the fall of p2 to 0.1 % of the held copy, 1.9 to 2.4 ns even where the bit did not change, because the leads step when p1 rises (design notes, section 2.20). The row's criterion has to be restated for real loads first, so ``decision`` keeps its stand-in loads until then.
      - ``offset`` (30 samples at tt); ``decision_real_loads`` is listed in ``signoff/pending``.
+
+4 Review of the corners and layout
+==================================
+
+The landing that closed corners and mismatch and drew the first integrator
+was reviewed, and its sign-off was rerun on a clean clone of a slower
+machine of the project's kind (*Review of the corners-and-layout landing*,
+section 2). The table gives each finding's failing case, its severity, the
+fix and the run or row that covers it. G2 to G6 concern the first
+integrator's repair, the settling bench and the datasheet, which are later
+work; their entries say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - On the slower machine ``.ci/run`` ran 136 minutes and failed;
+       each ``convert`` run took about 65 minutes of analysis.
+     - High
+     - ``convert`` prints the agreement itself, so one whole-circuit run a
+       corner serves the conversion, wake-up and agreement rows. Every deck
+       prints ``rusage all``. KLU in ``input_loop``, ``int1_loop``,
+       ``int2_loop``, ``startup`` and ``offset``; a 10 Gohm shunt across
+       the photodiode's junction lets ``convert`` run at reltol 1e-3, which
+       halves it with the same figures. The budget of 250 CPU-minutes is
+       still missed (design notes, sections 2.24, 2.25 and 3).
+     - The analysis time of each run in the sign-off of ``.ci/run``
+       (design notes, section 3; ``make times``); the budget stands in
+       ``signoff/pending``.
+   * - G2
+     - The first integrator meets its leak only through y's wiring
+       capacitance (-0.75 % a cycle on the schematic at tt).
+     - High
+     - Later work: the dummy's own clock after the switch opens, its width
+       for the charge left, and a driver sized for the switch.
+     - Not yet built.
+   * - G3
+     - The settling row's step is the release of reset, not the DAC's
+       switching at the loop's timing.
+     - Medium
+     - Later work: the DAC's bit from a latch at the loop's timing, from
+       held states near +15 and -15 uA.
+     - Not yet built; ``decision_real_loads`` stays in ``signoff/pending``.
+   * - G3 (model)
+     - The model's settling parameter would come from the same step.
+     - Medium
+     - For now the model takes each copier's settling from its loop's
+       group delay in a frozen phase (design notes, section 7.2).
+     - ``model`` (settling1 and settling2 per corner).
+   * - G4
+     - The reference's gain under mismatch is judged nowhere.
+     - Medium
+     - Later work: the DAC's levels over 30 mismatch samples from the
+       model's characterisation deck.
+     - Not yet built.
+   * - G5
+     - The photodiode sits at 0.8 to 1 V of reverse bias (about 5 pF), and
+       ``input_stability`` kept little margin at ff_hot.
+     - Low
+     - ``input_loop`` now reads the regulation loop's output at the
+       mirror's input side, ahead of the new output filter, where it rang
+       up to 12.3 %. The common-gate device's source resistor is doubled,
+       which lowers the input node's pole (5.5 % at ff_hot). The bench's
+       photodiode holds its junction's capacitance at 0.7 V of reverse
+       bias, 5.4 pF (design notes, sections 2.27 and 2.28). The datasheet
+       statement of the junction's bias is later work.
+     - ``input_stability`` (``input_loop``).
+   * - G6
+     - ``overload_recovery`` resolves one output in 128 against 1 %.
+     - Low
+     - Later work: stated in the datasheet.
+     - ``overload_recovery`` (outside CI, ``make overload``).

@@ -11,7 +11,7 @@ step = load_bench_script("int1_step")
 PERIOD, PHASE, GAP, FIRST, STRETCH = 48.83e-9, 23.4e-9, 1e-9, 10e-9, 93.6e-9
 BIAS = 70e-6
 C1 = 0.1574
-CYCLES = 50
+CYCLES = 68
 
 
 def copy_wave(values, stretch1, stretch2, points=60):

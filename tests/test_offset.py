@@ -44,7 +44,7 @@ def test_reference_gain_cancels(run_folder, capsys):
 
 
 def test_short_run_fails(run_folder):
-    prepare(run_folder, 40e-9, cycles=15)
+    prepare(run_folder, 40e-9, cycles=24)
     assert offset.main() == 1
 
 
