@@ -15,9 +15,10 @@
 * failed the operating point of the first and stalled the second.
 .option klu
 
-* reltol 1e-3 halves the run against signoff's 1e-4 and keeps every figure
-* of the rows (design notes, section 2.25); it needs the photodiode's shunt.
-.option reltol=1e-3
+* signoff's reltol of 1e-4 stays. 1e-3 halved the run with the same
+* figures, but stopped four of six sign-off runs with "timestep too small"
+* at points that moved with any change of the netlist (design notes,
+* section 2.27).
 
 * supplies
 * Both ramp up from zero in power-down, because the power-down state leaves

@@ -14,17 +14,13 @@ itone  cathode junction sin(0 {ia} {fa} {ta})
 
 * junction, dark current, shunt and series resistance, pad
 * The dark current is a source of its own because a diode's saturation current
-* would grow a thousandfold by 85 C. The diode carries no capacitance: its
-* junction's 8 pF at zero bias (m 0.5, vj 0.6) reads 5.4 to 5.1 pF at the
-* 0.7 to 0.9 V of reverse bias that the input stage holds (ff_hot to
-* ss_cold), and the largest stands beside it as a linear capacitor, since
-* the signal moves that bias by millivolts. Held in the diode, the
-* capacitive current entered the diode's convergence test, which failed
-* the whole-circuit decks at reltol 1e-3 with "timestep too small" in the
-* junction (design notes, section 2.27). The diode still clamps the
-* junction when the input stage is off and the light forward-biases it.
-* Without the shunt the junction is a node that only a reverse-biased diode
-* holds (design notes, section 2.25).
+* would grow a thousandfold by 85 C. The junction's 8 pF at zero bias
+* (m 0.5, vj 0.6) reads 5.4 to 5.1 pF at the 0.7 to 0.9 V of reverse bias
+* that the input stage holds (ff_hot to ss_cold), and the signal moves that
+* bias by millivolts, so the largest stands beside the diode as a linear
+* capacitor. The diode clamps the junction when the input stage is off and
+* the light forward-biases it. Without the shunt the junction is a node
+* that only a reverse-biased diode holds (design notes, section 2.25).
 dj     junction cathode photojunction
 cj     junction cathode 5.4p                     ; junction at 0.7 V of reverse bias
 idark  cathode  junction 1n

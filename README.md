@@ -145,9 +145,11 @@ flow on it into build/flow (about 1.5 minutes on two cores) for its
 gate-level netlist and that netlist as kit cells, and draws the first
 integrator.
 
-The main job builds the sequencer and the first integrator's layout, and runs the whole circuit converting
-6 uA at the typical corner, printing its figures (about 30 minutes of one
-core; `IIN=10e-6` sets another input):
+The main job builds the sequencer and the first integrator's layout, runs
+the whole circuit converting 6 uA at the typical corner, then characterises
+the blocks at that corner and input and runs the loop's model from the same
+reset state, printing both sets of figures and their agreement (about 16
+minutes of one core; `IIN=10e-6` sets another input):
 
     make convert
 
