@@ -1073,6 +1073,9 @@ judge. Accepted time points fell from 158 587 to 73 726 at tt, and the
 analysis time by a factor of 2.0 to 2.2. The other benches keep signoff's
 reltol of 1e-4.
 
+Section 2.27 withdraws reltol 1e-3, which stopped runs of the sign-off
+that followed.
+
 2.26 The offset bench read the input stage's start-up
 ------------------------------------------------------
 
@@ -1095,7 +1098,9 @@ still carried a transient of about 100 ns (the steps of the copy fell from
 --samples 4``, schematic input stage) the reading of cycles 14 to 24 and
 that of cycles 24 to 34 differ by 0.05 to 0.09 % of span, and the four
 read -0.65 to 0.22 %. One pattern instead of two keeps the deck at 25
-cycles, 245 s of analysis a sample with the machine's eight cores busy.
+cycles after the first phase. In the sign-off run of section 3 the 30
+samples read -0.18 % of span with 3 sigma of 1.68 % (-1.86 to 1.51 %),
+against +-2 %, in 162 to 251 s of analysis a sample.
 
 The same start-up reached ``int1_step``'s leak fit, which began at cycle
 6. Its runs at different photocurrents differ in the filter's settling, so
@@ -1105,26 +1110,82 @@ cycles instead of 50. ``signoff sim`` of ``int1_step`` (first integrator
 extracted, the input stage of section 2.28) then read a leak of 0.068,
 0.128 and 0.246 % and a settling error of 0.0092, 0.0095 and 0.0046 %.
 
-2.27 The photodiode's junction capacitance
-------------------------------------------
+2.27 reltol 1e-3 withdrawn from convert
+---------------------------------------
 
 The sign-off run of ``.ci/run`` on the design of section 2.25 stopped
 every ``convert`` run at 6 uA and the run at 10 uA with "timestep too
 small" between 6.3 and 6.6 us, although the runs of section 2.25 had
-finished. They differed only in the order of two lines of the photodiode
-model, and a copy of the committed design stopped the same way at tt on
-this machine at 10.96 us, with the junction diode named as the trouble.
-A diode's charge enters its own convergence test as a current, so at a
-small time step its capacitance makes the test fail for a change of the
-junction voltage far below what the node's own tolerance allows. The
-junction's capacitance now stands beside the diode as a linear capacitor,
-5.4 pF, the 8 pF junction (m 0.5, vj 0.6) at the 0.7 V of reverse bias
-that ``input_loop`` reads at ff_hot (0.80 V at tt, 0.90 V at ss_cold,
-5.2 and 5.1 pF). The signal moves that bias by millivolts. The diode
-still clamps the junction in power-down, when the light has nowhere else
-to go. ``signoff sim`` of ``convert`` at tt, 6 uA, with reltol 1e-3 then
-ran to its end in 778 s of analysis with 87 ones, ready_us 2.39308,
-bias_error_pct 0.1847 and power_mw 2.1607, the figures of section 2.25.
+finished. Those runs differed from it only in the order of two lines of
+the photodiode model. A diode's charge enters its own convergence test as
+a current, so the junction's capacitance moved out of the diode into a
+linear capacitor of 5.4 pF, the 8 pF junction (m 0.5, vj 0.6) at the 0.7 V
+of reverse bias that ``input_loop`` reads at ff_hot (0.80 V and 5.2 pF at
+tt, 0.90 V and 5.1 pF at ss_cold). The signal moves that bias by
+millivolts, and the diode still clamps the junction in power-down, when
+the light has nowhere else to go. ``signoff sim`` of ``convert`` at tt,
+6 uA, then ran to its end in 778 s of analysis with the figures of section
+2.25 (87 ones, ready_us 2.39308, bias_error_pct 0.1847, power_mw 2.1607).
+
+The sign-off run of ``.ci/run`` on the next commit, which added the input
+stage of section 2.28, still stopped four of the six runs: at tt and 6 uA
+at 14.09 us with the diode named as the trouble, at ff_hot at 0.66 us,
+and at tt with 1 and 19 uA at 6.17 and 13.40 us with no element named.
+The points at which reltol 1e-3 fails move with any change of the
+netlist, so the sign-off cannot rely on it, and ``convert`` runs at
+signoff's reltol of 1e-4 again. The linear capacitor and the shunt stay,
+since every figure of this design was read with them. ``signoff sim`` of
+``convert`` at reltol 1e-4 on this design (six runs at a time with the
+end of that sign-off on the machine's eight cores) ran every point to its
+end in 2 300 to 2 427 s of analysis, with 154 000 to 160 700 accepted
+points, and read the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 16 18 18 18
+
+   * - Point
+     - ones
+     - ready_us
+     - bias_error_pct
+     - power_mw
+     - decide_max_ns
+   * - tt, 6 uA
+     - 86
+     - 2.39308
+     - 0.1854
+     - 2.1577
+     - 0.6908
+   * - ss_cold, 6 uA
+     - 95
+     - 2.39311
+     - 0.6211
+     - 1.6609
+     - 0.7565
+   * - ff_hot, 6 uA
+     - 77
+     - 2.39307
+     - 0.0391
+     - 2.7988
+     - 0.6442
+   * - tt, 1 uA
+     - 36
+     - 2.39308
+     - 0.1847
+     - 2.1381
+     - 0.6906
+   * - tt, 10 uA
+     - 128
+     - 2.39308
+     - 0.1848
+     - 2.1692
+     - 0.6908
+   * - tt, 19 uA
+     - 219
+     - 2.39308
+     - 0.1831
+     - 2.1718
+     - 0.6911
 
 2.28 The input loop's damping
 -----------------------------
@@ -1543,6 +1604,147 @@ the characterisation (about 36 more) are added, and ``convert`` at 27
 minutes stays above the cap of 20 minutes a run. ``convert`` alone takes
 162 CPU-minutes, and its tolerances could not be loosened (section 2.24).
 
+The sign-off with the model and the sequencer's flow added, ``.ci/run`` of
+the commit that ran ``convert`` at reltol 1e-4 again (section 2.27), took
+4 609 s (76.8 minutes) on a clean clone with an empty HOME, build and tests
+included, with nothing else running on the machine's eight cores.
+``signoff run`` of the drawn block's configuration took about 1.5 minutes
+of it, and that of the modulator 3 757 s for its rows and 659 s for its
+planted faults, which run after the rows. The table gives ngspice's
+``Total analysis time`` of every run of that sign-off, summed over each
+bench's decks at a corner (``bench/run_times.py``, which ``make times``
+runs on the last sign-off's folders).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 12 22
+
+   * - Bench
+     - tt (s)
+     - ss_cold (s)
+     - ff_hot (s)
+     - CPU-min
+     - Remark
+   * - convert
+     - 2 295
+     - 2 283
+     - 2 208
+     - 225.0
+     - 6 uA; at tt with 1, 10 and 19 uA 2 141, 2 307 and 2 266; the whole-circuit deck alone 1 770 to 1 944, the rest characterisation
+   * - offset
+     - 6 241 in all
+     - -
+     - -
+     - 104.0
+     - 30 mismatch samples at tt, 162 to 251 s each
+   * - int1_step
+     - 1 244
+     - 1 254
+     - 1 175
+     - 61.2
+     -
+   * - startup
+     - 500
+     - 536
+     - 476
+     - 25.2
+     -
+   * - model
+     - 348
+     - 362
+     - 318
+     - 17.1
+     - characterisation decks; the model's own run in Icarus is not counted
+   * - fault input_filter_bypass
+     - 273
+     - 297
+     - 297
+     - 14.5
+     - the model bench on the planted copy
+   * - input_loop
+     - 222
+     - 217
+     - 216
+     - 10.9
+     -
+   * - decision
+     - 186
+     - 230
+     - 176
+     - 9.9
+     -
+   * - comparator_reset
+     - 80
+     - 264
+     - 83
+     - 7.1
+     -
+   * - int1_loop
+     - 92
+     - 79
+     - 79
+     - 4.2
+     -
+   * - int1_loop (drawn block)
+     - 87
+     - 78
+     - 84
+     - 4.2
+     - signoff run signoff/integrator1.toml
+   * - int2_loop
+     - 82
+     - 91
+     - 99
+     - 4.5
+     -
+   * - input_tone
+     - 24
+     - 85
+     - 24
+     - 2.2
+     -
+   * - shifters
+     - 52
+     - 48
+     - 45
+     - 2.4
+     -
+   * - powerdown
+     - 35
+     - 57
+     - 30
+     - 2.0
+     -
+   * - wakeup
+     - 6
+     - 5
+     - 5
+     - 0.3
+     -
+   * - bias_startup
+     - 2
+     - 2
+     - 4
+     - 0.1
+     -
+   * - Sum
+     -
+     -
+     -
+     - 494.9
+     -
+
+The sum is 495 CPU-minutes against the aim of 250, the longest run
+(``convert`` at tt and 19 uA, 1 944 s) takes 32.4 minutes against 20, and
+``.ci/run`` 77 minutes against 50, so a machine twice as slow would run
+past CI's 120 minutes. The aims stay missed and are listed in
+``signoff/pending``. ``convert`` takes 45 % of the sum, ``offset`` 21 %
+and ``int1_step`` 12 %. reltol 1e-3 would have halved ``convert`` but is
+not robust (section 2.27); the longer ``offset`` and ``int1_step`` decks
+read the input stage after it has settled (section 2.26). The planted
+faults run after the rows, so their 11 minutes add to the wall time
+whatever the number of cores.
+
 4 Crossings
 ===========
 
@@ -1950,12 +2152,12 @@ draws a cycle over 64, plus the second integrator's over 64 times
 160 kHz times the 10 uA level, through the input stage's gain.
 
 7.4 Figures at the three corners
---------------------------------
+---------------------------------
 
-The model bench was run at each corner (``signoff sim
-signoff/modulator.toml model --corner CORNER``, characterised at 10 uA,
-first integrator extracted, other blocks schematic, noise seed 1). Its
-figures are given in the following table.
+The model bench ran at each corner in the sign-off of ``.ci/run`` on the
+commit that ran ``convert`` at reltol 1e-4 again (section 2.27),
+characterised at 10 uA, first integrator extracted, other blocks
+schematic, noise seed 1. Its figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1966,59 +2168,61 @@ figures are given in the following table.
      - ss_cold
      - ff_hot
    * - sndr_db, noise on (limit 54)
-     - 44.92
-     - 46.30
-     - 43.78
+     - 54.99
+     - 55.21
+     - 54.14
    * - SNDR without noise, dB
-     - 66.68
-     - 67.25
-     - 65.36
+     - 66.36
+     - 67.73
+     - 64.98
    * - input_noise_na (estimate, limit 3)
-     - 20.81
-     - 17.49
-     - 23.96
-   * - input stage at 10 uA, uA; gain; delay, ns
-     - 9.990; 0.9997; 7.79
-     - 9.995; 0.9996; 7.95
-     - 9.949; 0.9995; 7.75
+     - 6.54
+     - 5.98
+     - 7.12
+   * - input stage at 10 uA, uA; gain; pole, ns
+     - 9.989; 0.9931; 130.2
+     - 9.994; 0.9905; 152.9
+     - 9.947; 0.9947; 109.6
    * - DAC into x1, high / low, uA
-     - 22.509 / -2.498
+     - 22.509 / -2.499
      - 19.182 / -2.129
      - 26.748 / -2.969
    * - DAC into x0.5, high / low, uA
-     - 11.255 / -1.249
+     - 11.256 / -1.249
      - 9.592 / -1.065
-     - 13.375 / -1.485
+     - 13.376 / -1.485
    * - offset1 / offset2, nA
-     - -29.8 / 6.8
-     - 5.6 / 8.2
-     - -17.6 / 9.9
+     - -29.1 / 5.2
+     - 12.3 / 6.5
+     - -17.4 / 9.3
    * - leak1 / leak2, % a cycle (fit, about 0.4 % uncertain)
-     - 0.34 / 0.01
-     - -0.40 / 0.03
-     - 0.27 / 0.06
+     - 0.15 / -0.06
+     - -0.66 / -0.06
+     - 0.11 / 0.00
    * - settling1 / settling2, %
-     - 0.0073 / 0.0011
-     - 0.0090 / 0.0029
-     - 0.0047 / 0.0003
+     - 0.0049 / 0.0008
+     - 0.0053 / 0.0020
+     - 0.0036 / 0.0003
    * - copy_gain; copy_offset, nA
-     - 0.1623; 635
-     - 0.1809; 1709
+     - 0.1624; 635
+     - 0.1812; 1709
      - 0.1572; 144
    * - comparator after a 0 / after a 1, nA at its input
      - 275 / -209
      - 147 / -275
      - 399 / -209
    * - noise a sample, x1 phi1 / phi2, nA
-     - 151.7 / 66.3
-     - 126.4 / 58.3
-     - 175.2 / 74.7
+     - 38.5 / 30.5
+     - 34.2 / 27.3
+     - 42.5 / 33.7
    * - noise a sample, x0.5 phi1 / phi2, nA
-     - 88.4 / 45.8
-     - 74.5 / 40.1
-     - 101.1 / 51.4
+     - 31.7 / 22.3
+     - 28.4 / 19.7
+     - 35.0 / 24.9
 
-The model's SNDR with two other seeds read 44.76 and 44.25 dB at tt.
+The first characterised model, before the changes of section 7.5, read
+44.92, 46.30 and 43.78 dB, and 44.76 and 44.25 dB at tt with two other
+seeds.
 
 7.5 Noise near the clock, and what it cost the input tone
 ---------------------------------------------------------
@@ -2105,6 +2309,10 @@ SNDR in dB; the mirror's devices 8/2 um unless noted).
      - -72.2 / -69.2 / -73.5
      - 54.5 / 55.6 / 54.3
      - yes
+   * - the same, input stage of section 2.28 (sign-off run of section 7.4)
+     - -72.2 / -69.4 / -73.6
+     - 55.0 / 55.2 / 54.1
+     - yes
 
 Three more changes were tried and dropped. Storage capacitors 1.5 times
 larger in the first integrator (19.6 um square) took its noise down by
@@ -2118,7 +2326,7 @@ source degeneration of ``xnal`` (15 kohm) raised the input stage's share
 from 21 to 25 nA a sample at ff_hot, through the resistor's own noise.
 
 The kept filter meets ``model_sndr`` at every corner, but ``input_tone``
-reads -69.2 dBc at ss_cold against the project's -70 dBc, where the input
+reads -69.4 dBc at ss_cold against the project's -70 dBc, where the input
 stage without the filter already read -72.1 dBc. That row stands in
 ``signoff/pending``. Its distortion, 1.2 nA of second harmonic at the
 -6 dBFS tone, would take the model's 55.6 dB at ss_cold to about 55.4 dB
@@ -2134,11 +2342,11 @@ and dummies.
 ``bench/loop_model.py`` runs the model with the real sequencer from the
 same power-down, release and clock timing as ``convert`` (pd falls at
 300 ns, the first clk edge one period later) and returns the 256 outputs
-after ready; ``characterised_outputs()`` characterises the blocks at that
-input first. Hand-runs of it on the netlists and headers of the model
-bench's runs (first integrator extracted, other blocks schematic), without
-noise, gave the ones below, against the transistors'
-ones in the last recorded sign-off run.
+after ready. ``convert`` calls it after the whole circuit's run, with the
+blocks characterised at the same corner and input and no noise, and prints
+the difference of the two means as agreement_pct. In the sign-off run of
+section 7.4 it read the ones below (first integrator extracted, other
+blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -2150,12 +2358,12 @@ ones in the last recorded sign-off run.
      - Model less transistors, % of span
    * - tt, 6 uA
      - 87
-     - 87
-     - 0.00
+     - 86
+     - +0.49
    * - ss_cold, 6 uA
      - 97
-     - 97
-     - 0.00
+     - 95
+     - +0.98
    * - ff_hot, 6 uA
      - 76
      - 77
@@ -2169,27 +2377,28 @@ ones in the last recorded sign-off run.
      - 128
      - 0.00
    * - tt, 19 uA
-     - 220
      - 219
-     - +0.49
+     - 219
+     - 0.00
 
-Each hand-run took 5.6 to 6.5 minutes of one core, nearly all of it in
-the characterisation. The differences are one output in 256 at most, and
-the conversion error that the model gives at 6 uA, 0.02 % at tt, 4.86 % at
-ss_cold and 5.39 % at ff_hot of span, follows the transistors' 0.02, 4.86
-and 4.90 %, which the DAC's levels carry. The row itself is printed by
-``convert`` once it runs the model, and these runs are not that row.
+One output in 256 is 0.49 % of span, so the row's +-1 % allows two. At
+ss_cold the model gives two more ones than the transistors, the row's
+whole margin. The conversion error at 6 uA, 3.89 % at ss_cold and 4.90 %
+at ff_hot on transistors, comes from the DAC's levels, which the reference
+carries (section 2.19), and the model follows it.
 
 7.7 Planted fault in the input stage
 ------------------------------------
 
-``tests/faults/input_amplifier_width.patch`` draws the input stage's
-regulation amplifier ``xpam`` at 1.6 um instead of 16 um. On a copy of the
-project with the patch, the model bench at tt (``signoff sim
-signoff/modulator.toml model --corner tt``) read 43.10 dB against 44.92 dB
-on the clean design, the input-referred noise 25.96 nA against 20.81 nA,
-the first integrator's phi1 noise 195.6 nA a sample against 151.7 nA, and
-the input stage's delay 11.6 ns against 7.8 ns. Because ``model_sndr`` is
-already unmet on the clean design, the fault moves the figure but cannot
-turn a passing row into a failing one, and it stays listed in
-``signoff/pending``.
+``tests/faults/input_filter_bypass.patch`` leaves the three output devices
+of the input mirror on mi, the diode's own node, instead of the filtered
+line mo, as if their gates had not been moved when the filter was added.
+The regulation amplifier's noise near the clock then reaches both
+integrators. On a copy of the project with the patch, the model bench
+(``signoff sim signoff/modulator.toml model`` at the three corners, first
+integrator extracted, other blocks schematic, the input stage of section
+2.28) read 49.29, 50.97 and 48.61 dB at tt, ss_cold and ff_hot against
+54.99, 55.21 and 54.14 dB on the clean design, and the input-referred noise
+12.0, 10.0 and 13.7 nA against 6.5, 6.0 and 7.1 nA. The sign-off's
+``[[fault]]`` entry expects ``spec:model_sndr`` to fail.
+

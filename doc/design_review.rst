@@ -337,10 +337,12 @@ work; their entries say so.
      - ``convert`` prints the agreement itself, so one whole-circuit run a
        corner serves the conversion, wake-up and agreement rows. Every deck
        prints ``rusage all``. KLU in ``input_loop``, ``int1_loop``,
-       ``int2_loop``, ``startup`` and ``offset``; a 10 Gohm shunt across
-       the photodiode's junction lets ``convert`` run at reltol 1e-3, which
-       halves it with the same figures. The budget of 250 CPU-minutes is
-       still missed (design notes, sections 2.24, 2.25 and 3).
+       ``int2_loop``, ``startup`` and ``offset``. reltol 1e-3 halved
+       ``convert`` with the same figures, but stopped four of its six runs
+       in a sign-off, at points that moved with the netlist, and was
+       withdrawn. The budget of 250 CPU-minutes, 20 minutes a run and
+       50 minutes of ``.ci/run`` is still missed (design notes, sections
+       2.24, 2.25, 2.27 and 3).
      - The analysis time of each run in the sign-off of ``.ci/run``
        (design notes, section 3; ``make times``); the budget stands in
        ``signoff/pending``.

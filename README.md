@@ -67,54 +67,59 @@ simulates it extracted from its layout. The other blocks are simulated on
 their schematics with estimated wire loads. The table gives each row's
 figures, the view of the block that the row names, and the run that made
 them. "CI" is `signoff run signoff/modulator.toml` as `.ci/run` called it on
-a clean clone of the commit that moved the long whole-circuit decks to the
-KLU solver; "make" is the named make target outside CI on the netlists that
-the row gives. A dash is a corner at which the row is not judged.
-"sim" is `signoff sim signoff/modulator.toml BENCH` at each corner on the
-commit that added the sequencer's flow. "schematic" in the View column
-means that the row's own block is on its schematic; the whole-circuit rows
-simulate the first integrator extracted as well. "logic" is the
-sequencer's RTL and its routed netlist in Icarus, and "routed" the flow's
-own parasitics of the routed sequencer. The offset row gives the mean and 3 sigma of its 30 samples.
+a clean clone of the commit that ran `convert` at reltol 1e-4 again (design
+notes, section 2.27); "make" is the named make target outside CI on the
+netlists that the row gives, on earlier commits whose input stage differs
+(design notes, sections 2.19 and 2.23). A dash is a corner at which the row
+is not judged. "schematic" in the View column means that the row's own
+block is on its schematic; the whole-circuit rows simulate the first
+integrator extracted as well. "logic" is the sequencer's RTL and its routed
+netlist in Icarus, and "routed" the flow's own parasitics of the routed
+sequencer. "model" is the loop's real-number model, characterised at each
+corner by short decks of the blocks (first integrator extracted, the others
+schematic); the agreement row compares it with the whole circuit on
+transistors from the same reset state. The offset row gives the mean and
+3 sigma of its 30 samples.
 
 The limits are the specification's, except in the rows marked "project".
 "unmet" marks a row that stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |-----|-------|----|---------|--------|------|-----|
-| int1_settling, error after one phase | <= 0.25 % | 0.024 | 0.009 | 0.029 | extracted | CI |
-| int1_leak, state lost a cycle (worse sign) | <= 0.5 % | -0.035 | -0.201 | 0.312 | extracted | CI |
-| int1_stability, overshoot | <= 10 % | 0 | 0.0001 | 0 | extracted | CI |
-| int2_stability, overshoot | <= 10 % | 0.10 | 0 | 0.24 | schematic | CI |
-| input_stability, overshoot (0 and 19 uA) | <= 10 % | 7.54 | 4.26 | 9.26 | schematic | CI |
-| bias_startup, error 1.5 us after release | <= 1 % | 0.0041 | 0.0034 | 0.0028 | schematic | CI |
-| ready_time | <= 2.4 us | 2.3931 | 2.3931 | 2.3930 | schematic | CI |
-| conversion at 6 uA | <= 6 % of span | 0.02 | 4.86 | 4.90 | schematic | CI |
+| int1_settling, error after one phase | <= 0.25 % | 0.0092 | 0.0095 | 0.0046 | extracted | CI |
+| int1_leak, state lost a cycle (worse sign) | <= 0.5 % | 0.068 | 0.128 | 0.246 | extracted | CI |
+| int1_stability, overshoot | <= 10 % | 0 | 0 | 0 | extracted | CI |
+| int2_stability, overshoot | <= 10 % | 0.15 | 0 | 0.31 | schematic | CI |
+| input_stability, overshoot (0 and 19 uA) | <= 10 % | 3.06 | 1.74 | 5.52 | schematic | CI |
+| bias_startup, error 1.5 us after release | <= 1 % | 0.185 | 0.621 | 0.039 | schematic | CI |
+| ready_time | <= 2.4 us | 2.39308 | 2.39311 | 2.39307 | schematic | CI |
+| conversion at 6 uA | <= 6 % of span | 0.51 | 3.89 | 4.90 | schematic | CI |
 | conversion_typical at 1, 10, 19 uA | <= 2 % of span | 0.08, 0.00, 0.57 | - | - | schematic | CI |
-| active_power at 1, 10, 19 uA | <= 3.2 mW | 2.14, 2.17, 2.18 | - | - | schematic | CI |
-| offset, 3 sigma of 30 samples | -2 to 2 % of span | -0.19 +- 1.00 | - | - | schematic | CI |
-| decision_in_loop, worst (project) | <= 1.1 ns | 0.691 | 0.756 | 0.644 | schematic | CI |
-| powerdown_current, sequencer as routed kit cells | <= 2 uA | 0.0080 | 0.00088 | 0.391 | schematic | sim |
-| startup_any_state, error 1.5 us after the supply (project) | <= 1 % | 0.0084 | 0.0037 | 0.0063 | schematic | CI |
-| input_tone, harmonics at -6 dBFS, 40 kHz (project) | <= -70 dBc | -76.5 | -72.1 | -78.2 | schematic | CI |
+| active_power at 1, 10, 19 uA | <= 3.2 mW | 2.14, 2.17, 2.17 | - | - | schematic | CI |
+| offset, 3 sigma of 30 samples | -2 to 2 % of span | -0.18 +- 1.68 | - | - | schematic | CI |
+| decision_in_loop, worst (project) | <= 1.1 ns | 0.691 | 0.757 | 0.644 | schematic | CI |
+| powerdown_current, sequencer as routed kit cells | <= 2 uA | 0.0080 | 0.00088 | 0.391 | schematic | CI |
+| startup_any_state, error 1.5 us after the supply (project) | <= 1 % | 0.184 | 0.611 | 0.039 | schematic | CI |
+| input_tone, harmonics at -6 dBFS, 40 kHz (project) | <= -70 dBc | -72.2 | -69.4 unmet | -73.6 | schematic | CI |
 | reference_current (project) | 8.6 to 11.8 uA | 10.00 | 8.53 unmet | 11.89 unmet | schematic | CI |
 | decision_time at +-0.5 uA, stand-in loads (project) | <= 2.1 ns | 1.29 | 1.62 | 1.20 | schematic | CI |
 | latch_loads (project) | 1 | 1 | 1 | 1 | schematic | CI |
 | reset_cycles (project) | 32 edges | 32 | 32 | 32 | logic | CI |
 | ready_edge (project) | 49 T +-1 ns | 2.39297 us | 2.39301 us | 2.39294 us | logic | CI |
-| logic_bench, failed checks | 0 | 0 | - | - | logic | sim |
-| logic_reset, unknown outputs | 0 | 0 | - | - | logic | sim |
-| flow_setup, worst slack at slow and fast, 5 % derate | >= 0 ns | 0.561 | - | - | routed | sim |
-| flow_hold, worst slack at slow and fast, 5 % derate | >= 0 ns | 0.191 | - | - | routed | sim |
-| flow_routing, router, antenna and DRC violations | 0 | 0 | - | - | routed | sim |
+| logic_bench, failed checks | 0 | 0 | - | - | logic | CI |
+| logic_reset, unknown outputs | 0 | 0 | - | - | logic | CI |
+| flow_setup, worst slack at slow and fast, 5 % derate | >= 0 ns | 0.561 | - | - | routed | CI |
+| flow_hold, worst slack at slow and fast, 5 % derate | >= 0 ns | 0.191 | - | - | routed | CI |
+| flow_routing, router, antenna and DRC violations | 0 | 0 | - | - | routed | CI |
 | reset_retiming (project) | 1 | 1 | 1 | 1 | schematic | CI |
 | shifter_delay (project) | <= 5 ns | 0.63 | 0.84 | 0.53 | schematic | CI |
 | shifter_static_current (project) | <= 100 nA | 2.2 | 1.4 | 31.5 | schematic | CI |
 | span_top, ones at 20 uA (project, outside CI) | <= 0.95 | 0.895 | 1.000 unmet | 0.770 | schematic | make span_top |
 | overload_recovery, 32 cycles (project, outside CI) | <= 1 % of span | 0.977 | 0.977 | 0.977 | schematic | make overload |
-| model_sndr, -6 dBFS, 16384 samples | >= 54 dB | 44.92 unmet | 46.30 unmet | 43.78 unmet | model | signoff sim |
-| model_sndr_goal (stretch) | >= 60 dB | 44.92 | 46.30 | 43.78 | model | signoff sim |
-| input_noise, estimate from .noise (stretch) | <= 3 nA | 20.8 | 17.5 | 24.0 | model | signoff sim |
+| model_sndr, -6 dBFS, 16384 samples | >= 54 dB | 54.99 | 55.21 | 54.14 | model | CI |
+| model_sndr_goal (stretch) | >= 60 dB | 54.99 | 55.21 | 54.14 | model | CI |
+| input_noise, estimate from .noise (stretch) | <= 3 nA | 6.54 | 5.98 | 7.12 | model | CI |
+| agreement at 6 uA, model less transistors | -1 to 1 % of span | 0.49 | 0.98 | -0.49 | model | CI |
 
 The first integrator's leak is judged on its extracted layout, where y's
 parasitic capacitance and the wider memory switches set it (design notes,
@@ -124,11 +129,11 @@ above one, and that figure is not judged. The span above the DAC's top level at 
 (`make span_top`) and stands in `signoff/pending` by analysis (design
 notes, section 2.19).
 
-The model rows come from `signoff sim signoff/modulator.toml model` at each
-corner, with the model characterised at that corner on the first
-integrator's extracted netlist and the other blocks' schematics. The model
-misses 54 dB at every corner because the input stage's noise near the clock
-frequency folds into the band (design notes, section 7.5).
+The model rows come from the `model` bench, which characterises the blocks
+at 10 uA and runs the model with each copier's sampled noise for 16384
+samples of a -6 dBFS tone. The input-referred noise is an estimate from
+.noise with the phases frozen, since ngspice has no periodic noise
+analysis (design notes, sections 7.3 to 7.5).
 
 Rows not yet met or not yet built are listed in `signoff/pending`.
 
