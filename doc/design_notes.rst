@@ -1079,6 +1079,9 @@ that followed.
 2.26 The offset bench read the input stage's start-up
 ------------------------------------------------------
 
+Every run of this section simulated the first integrator extracted and the
+other blocks on their schematics.
+
 With the input filter and the 2 pF on vna of section 7.5, ``offset`` read
 6.4 to 10.7 % of span (mean less and plus 3 sigma, 30 samples at tt, the
 sign-off run of ``.ci/run`` on the design of that section), every sample
@@ -1102,6 +1105,13 @@ cycles after the first phase. In the sign-off run of section 3 the 30
 samples read -0.18 % of span with 3 sigma of 1.68 % (-1.86 to 1.51 %),
 against +-2 %, in 162 to 251 s of analysis a sample.
 
+Both benches now wait out the input stage's slow start instead of the
+start being made faster. In a conversion the integrators leave reset
+1.56 us after the release, and only the conversion and agreement rows,
+which are met, judge whether the first kept outputs carry what is left of
+it. Charging vna faster at wake-up, which would shorten both decks, was
+not tried.
+
 The same start-up reached ``int1_step``'s leak fit, which began at cycle
 6. Its runs at different photocurrents differ in the filter's settling, so
 the fit read 0.274, 0.438 and 0.203 % a cycle at tt, ss_cold and ff_hot in
@@ -1112,6 +1122,9 @@ extracted, the input stage of section 2.28) then read a leak of 0.068,
 
 2.27 reltol 1e-3 withdrawn from convert
 ---------------------------------------
+
+Every run of this section simulated the first integrator extracted and the
+other blocks on their schematics.
 
 The sign-off run of ``.ci/run`` on the design of section 2.25 stopped
 every ``convert`` run at 6 uA and the run at 10 uA with "timestep too
@@ -1189,6 +1202,9 @@ points, and read the figures below.
 
 2.28 The input loop's damping
 -----------------------------
+
+Every run of this section simulated the first integrator extracted and the
+other blocks on their schematics.
 
 ``input_loop`` reads the regulation loop at the mirror's input side,
 ahead of the output filter, where it read 11.1, 7.3 and 12.3 % of
