@@ -3,6 +3,7 @@ bias_startup: reference wake-up from a long power-down
 * bias_startup.sp  Bias wake-up into consumer diodes
 *==============================================================================
 .param trel=1u
+.csparam trel={trel}
 
 *------------------------------------------------------------------------------
 * Supplies and power-down drive
@@ -86,6 +87,10 @@ echo "ib_i1_ua = $&i1_ua"
 echo "ib_i2_ua = $&i2_ua"
 echo "ib_cmp_ua = $&cmp_ua"
 echo "v_ib_dac = $&v_dac"
+
+* waves for the datasheet's wake-up plot, already saved
+echo "$&trel" > bias_startup_release.txt
+wrdata bias_startup_out.txt i(vam_in) i(vam_i1) i(vam_i2) i(vam_dac) i(vam_cmp)
 rusage all
 .endc
 .end

@@ -114,6 +114,9 @@ echo "ready_us = $&ready_us"
 echo "ready_late_ns = $&ready_late_ns"
 echo "reset_edges = $&reset_edges"
 echo "first_kept_ok = $&first_kept_ok"
+
+* waves for the datasheet's wake-up plot, already saved
+wrdata wakeup_out.txt v(pd) v(int_reset) v(ready)
 rusage all
 .endc
 .end
