@@ -11,7 +11,7 @@ BENCHES  := int1_step int1_loop int2_loop input_loop offset bias_startup \
             decision shifters wakeup convert powerdown input_tone logic flow model
 
 .PHONY: all convert overload span_top comparator_threshold crossings test deps signoff times pending clean $(BENCHES)
-.PHONY: model_corners
+.PHONY: model_corners plots plot_deps plot_spectrum plot_wakeup plot_int1_step
 
 all: deps sequencer build/layout/integrator1.gds build/model_bench.vvp
 
@@ -78,6 +78,11 @@ deps:
 	@$(PYTHON) -c 'import numpy, pytest, klayout.db' 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest klayout
 
+# matplotlib for the datasheet's plots only, which CI does not draw
+plot_deps:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+
 test: all deps
 	$(PYTHON) -m pytest -q tests
 
@@ -94,6 +99,51 @@ times:
 
 pending:
 	@cat signoff/pending
+
+#------------------------------------------------------------------------------
+# Datasheet plots, outside CI
+#------------------------------------------------------------------------------
+# Each plot is drawn from its own fresh runs in build/plots into doc/, e.g.
+# make plots PLOTS="spectrum wakeup". signoff sim exits 1 for a missed row as
+# well as for a failed run, so that status is let pass, and each script
+# refuses a run whose log shows a failure or lacks the bench's last figures.
+PLOTS            ?= spectrum wakeup int1_step
+SPECTRUM_CORNER  ?= ff_hot
+WAKEUP_CORNER    ?= tt
+INT1_STEP_CORNER ?= tt
+INT1_STEP_RUNS   ?= normal
+PLOT_RUNS        := build/plots
+
+plots: $(addprefix plot_,$(PLOTS))
+
+# model at the corner of the lowest SNDR (about 6 minutes)
+plot_spectrum: all deps plot_deps
+	rm -rf $(PLOT_RUNS)/model_$(SPECTRUM_CORNER)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(SPECTRUM_CORNER) \
+	  --out $(PLOT_RUNS)/model_$(SPECTRUM_CORNER) || [ $$? -eq 1 ]
+	$(PYTHON) doc/plots/spectrum.py $(PLOT_RUNS)/model_$(SPECTRUM_CORNER) \
+	  --corner $(SPECTRUM_CORNER) -o doc/model_spectrum.png
+
+# bias at the three corners and the sequencer in d_cosim (under a minute)
+plot_wakeup: all deps plot_deps
+	rm -rf $(PLOT_RUNS)/bias_startup $(PLOT_RUNS)/wakeup
+	$(SIGNOFF) sim $(CONFIG) bias_startup --corner tt,ss_cold,ff_hot -j 1 \
+	  --out $(PLOT_RUNS)/bias_startup || [ $$? -eq 1 ]
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner $(WAKEUP_CORNER) \
+	  --out $(PLOT_RUNS)/wakeup || [ $$? -eq 1 ]
+	$(PYTHON) doc/plots/wakeup.py --bias $(PLOT_RUNS)/bias_startup \
+	  --wakeup $(PLOT_RUNS)/wakeup --corner $(WAKEUP_CORNER) -o doc/wakeup.png
+
+# first integrator's step on its schematic and extracted (about 20 minutes each)
+plot_int1_step: all deps plot_deps
+	rm -rf $(PLOT_RUNS)/int1_step_schematic $(PLOT_RUNS)/int1_step_extracted
+	$(SIGNOFF) sim $(CONFIG) int1_step --corner $(INT1_STEP_CORNER) --schematic \
+	  --out $(PLOT_RUNS)/int1_step_schematic || [ $$? -eq 1 ]
+	$(SIGNOFF) sim $(CONFIG) int1_step --corner $(INT1_STEP_CORNER) \
+	  --out $(PLOT_RUNS)/int1_step_extracted || [ $$? -eq 1 ]
+	$(PYTHON) doc/plots/int1_step.py $(PLOT_RUNS)/int1_step_schematic \
+	  $(PLOT_RUNS)/int1_step_extracted --corner $(INT1_STEP_CORNER) \
+	  --runs $(INT1_STEP_RUNS) -o doc/int1_step.png
 
 clean:
 	rm -rf build
