@@ -1,0 +1,777 @@
+.. ============================================================================
+.. datasheet.rst  Datasheet of the SI delta-sigma modulator
+.. ============================================================================
+
+=========================
+lucid-copier datasheet
+=========================
+
+1 Description
+=============
+
+lucid-copier is a switched-current second-order delta-sigma modulator on
+IHP SG13G2. It converts the current of an optical transceiver's monitor
+photodiode, 0 to 20 uA with no transimpedance stage, into a 1-bit stream at
+20.48 MHz for a 160 kHz band (oversampling ratio 64). It powers down
+between monitor samples and wakes into a known state, with ready raised on
+the 49th clock edge after the release of power-down.
+
+The noise transfer function is a second-order Butterworth highpass. Each
+integrator holds two cascode current copiers on one summing node, which a
+grounded-gate conveyor keeps near 0.94 V. The first integrator feeds the
+second through a copy of gain c1 = 0.1574, and the input feeds the second
+integrator at half weight (c2 = 0.5) to keep its swing small. A
+regenerative current comparator decides on the fall of phi2, and its bit
+steers a switched current-source DAC into both integrators. The DAC sources
+22.5 uA for a 1 and sinks 2.5 uA for a 0, so the decoded input is
+25 uA times the mean of dout, less 2.5 uA. A weak-inversion beta-multiplier
+biases every block. The analog blocks are hand-written SPICE on the kit's
+3.3 V (sg13_hv) MOS devices. The wake-up sequencer is synthesisable
+SystemVerilog on the kit's 1.2 V cells. It holds the integrators in reset
+for 32 clock edges after pd falls, discards the next 16 outputs and then
+raises ready.
+
+1.1 Block diagram
+-----------------
+
+The signal path and the blocks that serve it are shown below.
+
+.. code-block:: text
+
+               in1 (x1)          out1 (0.157)          out2
+    iin ->[input_stage]--->[integrator1]--->[integrator2]--->[comparator]--+--> bit
+     PD        | in2 (x0.5)      ^                ^   ^                    |
+               +-----------------|----------------+   |                    |
+                                 | dac1               | dac2               |
+                                 +-------[  dac  ]----+<-------------------+
+    [bias] -> every block                                                  |
+    pd, int_reset -> [level_up] -> [phase_gate] -> p1, p2, rst_a           |
+    sequencer (1.2 V): clk, pd, bit_d -> int_reset, ready, dout <- [level_down]
+
+2 Pins
+======
+
+The analog top (``circuit/modulator.sp``) and the sequencer
+(``logic/sequencer.sv``) have the pins listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 13 16 10 48
+
+   * - Pin
+     - Block
+     - Direction
+     - Domain
+     - Function
+   * - vdda
+     - modulator
+     - supply
+     - VDDA
+     - analog supply
+   * - vddd
+     - modulator
+     - supply
+     - VDDD
+     - logic and level-shifter supply
+   * - vss
+     - modulator
+     - supply
+     - 0 V
+     - common ground
+   * - iin
+     - modulator
+     - input
+     - VDDA
+     - photodiode anode, cathode at VDDA
+   * - phi1
+     - modulator
+     - input
+     - VDDA
+     - sampling phase 1
+   * - phi2
+     - modulator
+     - input
+     - VDDA
+     - sampling phase 2
+   * - pd
+     - both
+     - input
+     - VDDD
+     - power-down, high to power down
+   * - int_reset
+     - both
+     - sequencer output
+     - VDDD
+     - holds the integrators in reset
+   * - bit_d
+     - both
+     - modulator output
+     - VDDD
+     - comparator decision
+   * - clk
+     - sequencer
+     - input
+     - VDDD
+     - 20.48 MHz, rising in the middle of phi1
+   * - ready
+     - sequencer
+     - output
+     - VDDD
+     - the first kept output is on dout
+   * - dout
+     - sequencer
+     - output
+     - VDDD
+     - 1-bit stream, 0 until ready
+
+The chip registers pd on the free-running clock from which clk is gated.
+The first clk edge must follow the fall of pd by at least 1 ns and at most
+one period, and while pd is high the clock generator holds phi1, phi2 and
+clk low. The supplies may come up in any order and with pd in either state.
+
+3 Operating conditions
+======================
+
+The IP is specified over the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Input current (span)
+     - 0
+     -
+     - 20
+     - uA
+   * - Clock frequency
+     -
+     - 20.48
+     -
+     - MHz
+   * - phi1 and phi2 high time, each
+     -
+     - 23.4
+     -
+     - ns
+   * - Non-overlap, phi1 to phi2 and phi2 to phi1
+     -
+     - 1
+     -
+     - ns
+   * - Clock and phase edges, through 50 ohm
+     -
+     - 0.2
+     -
+     - ns
+
+Every figure of this datasheet comes from one of the three corners in the
+following table, which are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Corner
+     - MOS
+     - VDDA (V)
+     - VDDD (V)
+     - Temp. (C)
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 3.3
+     - 1.2
+     - 27
+     - typical
+   * - ss_cold
+     - slow
+     - 3.0
+     - 1.08
+     - -40
+     - worst case
+   * - ff_hot
+     - fast
+     - 3.6
+     - 1.32
+     - 85
+     - best case
+
+The photodiode of every testbench has a junction of 8 pF at zero bias
+(grading 0.5, built-in voltage 0.6 V), 1 nA of dark current, 20 ohm of
+series resistance and 1 pF of pad load. The input stage holds its junction
+at the reverse bias given in the following table (``input_loop``, input
+stage on its schematic, design notes, section 2.27). The testbenches hold
+the largest of these capacitances, 5.4 pF, in a linear capacitor at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Photodiode junction
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Reverse bias (V)
+     - 0.80
+     - 0.90
+     - 0.7
+   * - Capacitance (pF)
+     - 5.2
+     - 5.1
+     - 5.4
+
+4 Electrical characteristics
+============================
+
+Each figure below names its view and its run. The views are the following.
+
+* extracted: the first integrator extracted from its drawn layout, with
+  the other blocks on their schematics.
+* schematic: the block that the row names on its schematic with estimated
+  wire loads. Whole-circuit rows simulate the first integrator extracted
+  as well, since it is the only drawn block.
+* model: the loop's real-number model, its parameters characterised at the
+  corner by short decks of the blocks (first integrator extracted, the
+  others schematic).
+* logic and routed: the sequencer's RTL and routed netlist in Icarus, and
+  the flow's own parasitics of the routed sequencer.
+
+The runs are the following.
+
+* CI: ``signoff run signoff/modulator.toml`` as the continuous-integration
+  script called it on a clean clone of the commit that ran ``convert`` at
+  reltol 1e-4 again (design notes, section 2.27).
+* make span_top and make overload: those make targets outside CI, on
+  earlier commits whose input stage differs (design notes, sections 2.19
+  and 2.23).
+* sim 2.27: ``signoff sim`` of ``convert`` at one corner on the same design
+  as CI, whose figures design notes section 2.27 gives.
+
+Min and Max are over tt, ss_cold and ff_hot, with the corner that gave
+them, and Typ is at tt. A row judged at tt alone shows Typ only. The limits
+are the specification's except where marked "project", and "unmet" marks a
+row that stands in ``signoff/pending`` (section 7).
+
+4.1 Conversion and power
+------------------------
+
+The conversion of a constant input on transistors, with the sequencer
+acting, gives the figures in the following table. The error is the decoded
+mean of the 256 outputs after ready less the input, in % of the 20 uA span.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 9 8 8
+
+   * - Parameter, condition
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - View
+     - Run
+   * - Conversion error at 6 uA
+     - <= 6
+     - 0.51 (tt)
+     - 0.51
+     - 4.90 (ff_hot)
+     - % span
+     - schematic
+     - CI
+   * - Conversion error at 1, 10 and 19 uA, tt
+     - <= 2
+     -
+     - 0.08, 0.00, 0.57
+     -
+     - % span
+     - schematic
+     - CI
+   * - Active power at 1, 10 and 19 uA, tt
+     - <= 3.2
+     -
+     - 2.14, 2.17, 2.17
+     -
+     - mW
+     - schematic
+     - CI
+   * - Active power at 6 uA (not judged)
+     -
+     - 1.661 (ss_cold)
+     - 2.158
+     - 2.799 (ff_hot)
+     - mW
+     - schematic
+     - sim 2.27
+   * - Offset at zero input, mean and 3 sigma of 30 samples, tt
+     - -2 to 2
+     -
+     - -0.18 +- 1.68
+     -
+     - % span
+     - schematic
+     - CI
+   * - Model less transistors at 6 uA, 256 outputs
+     - -1 to 1
+     - -0.49 (ff_hot)
+     - 0.49
+     - 0.98 (ss_cold)
+     - % span
+     - model
+     - CI
+
+The error at 6 uA at ss_cold and ff_hot comes from the DAC's levels, which
+follow the reference current (section 4.2). One output in 256 is 0.49 % of
+span, so the agreement row resolves no finer than that.
+
+.. to be filled: DAC levels under mismatch (30 samples at tt), beside the offset row
+
+4.2 Wake-up, power-down and reference
+-------------------------------------
+
+The release from power-down and the reference give the figures in the
+following table. Section 6.2 shows the wake-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 9 8 8
+
+   * - Parameter, condition
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - View
+     - Run
+   * - Release of pd to ready
+     - <= 2.4
+     - 2.39307 (ff_hot)
+     - 2.39308
+     - 2.39311 (ss_cold)
+     - us
+     - schematic
+     - CI
+   * - Bias outputs 1.5 us after release, error from final
+     - <= 1
+     - 0.039 (ff_hot)
+     - 0.185
+     - 0.621 (ss_cold)
+     - %
+     - schematic
+     - CI
+   * - Bias 1.5 us after the supplies return, error from final (project)
+     - <= 1
+     - 0.039 (ff_hot)
+     - 0.184
+     - 0.611 (ss_cold)
+     - %
+     - schematic
+     - CI
+   * - Power-down supply current, zero input, clocks stopped
+     - <= 2
+     - 0.00088 (ss_cold)
+     - 0.0080
+     - 0.391 (ff_hot)
+     - uA
+     - schematic
+     - CI
+   * - Reference current (project, unmet)
+     - 8.6 to 11.8
+     - 8.53 (ss_cold)
+     - 10.00
+     - 11.89 (ff_hot)
+     - uA
+     - schematic
+     - CI
+   * - Clock edges with int_reset high
+     - 32
+     - 32
+     - 32
+     - 32
+     - edges
+     - logic
+     - CI
+   * - ready after the fall of pd, 49 periods (project)
+     - 2.39167 to 2.39367
+     - 2.39294 (ff_hot)
+     - 2.39297
+     - 2.39301 (ss_cold)
+     - us
+     - logic
+     - CI
+
+The whole-circuit rows (ready, bias and power-down current) run the
+sequencer's RTL in d_cosim, and the power-down current includes the
+sequencer as routed kit cells.
+
+4.3 Blocks
+----------
+
+The block benches give the figures in the following table. Overshoot is
+that of a small step while the loop samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 9 8 8
+
+   * - Parameter, condition
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - View
+     - Run
+   * - First integrator copier loop, overshoot
+     - <= 10
+     - 0
+     - 0
+     - 0
+     - %
+     - extracted
+     - CI
+   * - Second integrator copier loop, overshoot
+     - <= 10
+     - 0 (ss_cold)
+     - 0.15
+     - 0.31 (ff_hot)
+     - %
+     - schematic
+     - CI
+   * - Input stage regulation loop, overshoot at 0 and 19 uA
+     - <= 10
+     - 1.74 (ss_cold)
+     - 3.06
+     - 5.52 (ff_hot)
+     - %
+     - schematic
+     - CI
+   * - Input stage harmonics, -6 dBFS at 40 kHz (project, unmet)
+     - <= -70
+     - -73.6 (ff_hot)
+     - -72.2
+     - -69.4 (ss_cold)
+     - dBc
+     - schematic
+     - CI
+   * - DAC settling after p2 falls, +-0.5 uA, stand-in loads (project)
+     - <= 2.1
+     - 1.20 (ff_hot)
+     - 1.29
+     - 1.62 (ss_cold)
+     - ns
+     - schematic
+     - CI
+   * - Decision in the loop, worst over a conversion (project)
+     - <= 1.1
+     - 0.644 (ff_hot)
+     - 0.691
+     - 0.757 (ss_cold)
+     - ns
+     - schematic
+     - CI
+   * - level_up delay, worse edge (project)
+     - <= 5
+     - 0.53 (ff_hot)
+     - 0.63
+     - 0.84 (ss_cold)
+     - ns
+     - schematic
+     - CI
+   * - Level shifters and phase gate, static current (project)
+     - <= 100
+     - 1.4 (ss_cold)
+     - 2.2
+     - 31.5 (ff_hot)
+     - nA
+     - schematic
+     - CI
+
+The comparator's latch loads and the phase gate's retiming of int_reset
+pass at every corner (project rows ``latch_loads`` and
+``reset_retiming``, schematic, CI).
+
+.. to be filled: int1_settling, 25 uA step, error after one phase (<= 0.25 %, extracted)
+.. to be filled: int1_leak, state lost a cycle, worse sign (<= 0.5 %, extracted)
+
+4.4 Model
+---------
+
+The loop's model gives the figures in the following table, from 16384
+outputs of a -6 dBFS tone (5 uA peak about 10 uA) with each copier's
+sampled noise, seed 1. The noise is an estimate from ``.noise`` with the
+phases frozen, since ngspice has no periodic noise analysis, and it leaves
+out the photodiode's shot noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 9 8 8
+
+   * - Parameter, condition
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - View
+     - Run
+   * - SNDR in 160 kHz
+     - >= 54
+     - 54.14 (ff_hot)
+     - 54.99
+     - 55.21 (ss_cold)
+     - dB
+     - model
+     - CI
+   * - SNDR goal (stretch, missed)
+     - >= 60
+     - 54.14 (ff_hot)
+     - 54.99
+     - 55.21 (ss_cold)
+     - dB
+     - model
+     - CI
+   * - SNDR without noise (not judged)
+     -
+     - 64.98 (ff_hot)
+     - 66.36
+     - 67.73 (ss_cold)
+     - dB
+     - model
+     - CI
+   * - Input-referred noise in 160 kHz, estimate (stretch, missed)
+     - <= 3
+     - 5.98 (ss_cold)
+     - 6.54
+     - 7.12 (ff_hot)
+     - nA
+     - model
+     - CI
+
+4.5 Sequencer
+-------------
+
+The sequencer's bench, reset test and flow give the figures in the
+following table, each at one corner because the logic simulation does not
+depend on the transistor corners and the flow times the kit's slow and fast
+libraries itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 14 11 11
+
+   * - Parameter, condition
+     - Limit
+     - Value
+     - View
+     - Run
+   * - Bench around the model, failed checks
+     - 0
+     - 0
+     - logic
+     - CI
+   * - Reset test, unknown outputs
+     - 0
+     - 0
+     - logic
+     - CI
+   * - Worst setup slack, slow and fast, 5 % derate (ns)
+     - >= 0
+     - 0.561
+     - routed
+     - CI
+   * - Worst hold slack, slow and fast, 5 % derate (ns)
+     - >= 0
+     - 0.191
+     - routed
+     - CI
+   * - Router, antenna and DRC violations
+     - 0
+     - 0
+     - routed
+     - CI
+
+5 Model parameters
+==================
+
+The model bench characterises the blocks at 10 uA at each corner and gives
+the parameters in the following table (first integrator extracted, other
+blocks schematic, run CI, design notes, section 7.4). Currents into a
+summing node are positive when sourced.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Input stage at 10 uA (uA); gain; pole (ns)
+     - 9.989; 0.9931; 130.2
+     - 9.994; 0.9905; 152.9
+     - 9.947; 0.9947; 109.6
+   * - DAC into x1, high / low (uA)
+     - 22.509 / -2.499
+     - 19.182 / -2.129
+     - 26.748 / -2.969
+   * - DAC into x0.5, high / low (uA)
+     - 11.256 / -1.249
+     - 9.592 / -1.065
+     - 13.376 / -1.485
+   * - offset1 / offset2 (nA)
+     - -29.1 / 5.2
+     - 12.3 / 6.5
+     - -17.4 / 9.3
+   * - leak1 / leak2, a cycle (%), fit uncertain by about 0.4 %
+     - 0.15 / -0.06
+     - -0.66 / -0.06
+     - 0.11 / 0.00
+   * - settling1 / settling2 (%)
+     - 0.0049 / 0.0008
+     - 0.0053 / 0.0020
+     - 0.0036 / 0.0003
+   * - copy_gain; copy_offset (nA)
+     - 0.1624; 635
+     - 0.1812; 1709
+     - 0.1572; 144
+   * - Comparator threshold after a 0 / after a 1 (nA)
+     - 275 / -209
+     - 147 / -275
+     - 399 / -209
+   * - Noise a sample, x1, phi1 / phi2 (nA)
+     - 38.5 / 30.5
+     - 34.2 / 27.3
+     - 42.5 / 33.7
+   * - Noise a sample, x0.5, phi1 / phi2 (nA)
+     - 31.7 / 22.3
+     - 28.4 / 19.7
+     - 35.0 / 24.9
+
+The leak of the first integrator is measured directly by ``int1_step``,
+and the fit above only sets the model's balance together with the offset.
+
+6 Typical performance plots
+===========================
+
+Each plot is drawn by a script in ``doc/plots/`` from the run folders of
+``make plots``, which runs ``signoff sim`` for each one into
+``build/plots/``. The script and the run are named in each figure's
+footnote.
+
+6.1 Output spectrum
+-------------------
+
+.. figure:: model_spectrum.png
+   :width: 100%
+
+   Output spectrum of the model at ff_hot, the corner of the lowest SNDR
+   (model, blocks characterised at ff_hot with the first integrator
+   extracted; ``signoff sim signoff/modulator.toml model --corner ff_hot``,
+   drawn by ``doc/plots/spectrum.py``). That run read 54.14 dB with the
+   copiers' noise and 64.98 dB without, the figures of CI. The tone reads
+   -7.57 dBFS because the DAC's range at ff_hot is 29.72 uA instead of
+   25 uA.
+
+6.2 Wake-up
+-----------
+
+.. figure:: wakeup.png
+   :width: 100%
+
+   Bias outputs after the fall of pd at each corner (bias block on its
+   schematic into stand-in consumer diodes; ``signoff sim
+   signoff/modulator.toml bias_startup --corner tt,ss_cold,ff_hot``), and
+   pd, int_reset and ready of the sequencer (RTL in d_cosim; ``signoff sim
+   signoff/modulator.toml wakeup --corner tt``), drawn by
+   ``doc/plots/wakeup.py``. The gate lines of ib_in, ib_i1 and ib_i2 carry
+   2 pF each, so they settle after ib_dac and ib_cmp. The narrow spike at
+   the release is the power-down edge coupling through gate capacitance.
+
+In the runs of the plot (``make plots``) the bias bench reads 0.130, 0.486
+and 0.025 % at 1.5 us at tt, ss_cold and ff_hot, and ready rises 2.393 us
+after the fall of pd. The bias row of section 4.2 is read in the whole circuit, where the
+same outputs feed the real blocks.
+
+6.3 First integrator step
+-------------------------
+
+The step of the first integrator's output copy on its schematic and
+extracted from its layout is drawn by ``doc/plots/int1_step.py``
+(``make plots PLOTS=int1_step``). That plot has not been made yet.
+
+.. to be filled: figure int1_step.png, schematic and extracted views, with its run
+
+6.4 Layout
+----------
+
+.. figure:: integrator1_layout.png
+   :width: 70%
+
+   The first integrator as drawn (``layout/integrator1.py``), plotted from
+   ``build/layout/integrator1.gds`` by ``layout/plot.py``.
+
+7 Known limits
+==============
+
+The following items stand in ``signoff/pending`` or are missed stretch
+rows.
+
+* Top of the span at ss_cold (``span_top``, make span_top). The DAC's
+  levels follow the reference, which runs 14.7 % low at ss_cold, so the
+  DAC's top level is near 19.2 uA and a 20 uA input holds the bit at 1:
+  all 256 outputs are ones (limit 0.95 of them). tt reads 0.895 and
+  ff_hot 0.770, on the design before the input stage's output filter.
+  No element of the kit spreads by less than 10 % and the
+  specification allows no trim (design notes, section 2.19).
+* Reference current (``reference_current``): 8.53 uA at ss_cold and
+  11.89 uA at ff_hot against the project's 8.6 to 11.8 uA, set by the rsil
+  sheet spread of +-14 %.
+* Input stage harmonics (``input_tone``): -69.4 dBc at ss_cold against the
+  project's -70 dBc. The input mirror's output filter, which the model's
+  SNDR needs, costs about 3 dB there (design notes, section 7.5).
+* Recovery from a 30 uA overload (``overload_recovery``, make overload):
+  the 128 outputs after 32 cycles of recovery read 0.977 % of span from
+  the run without overload at every corner (limit 1 %). That figure is one
+  output in 128, so the row cannot tell a perfect recovery from one count
+  off. Every window that starts 10, 6 and 2 cycles after the light's
+  return at tt, ss_cold and ff_hot is within 1 % (design notes, section
+  2.23). The run predates the input stage's output filter.
+* DAC settling into the real loads (``decision_real_loads``): the
+  ``decision`` bench ends the DAC on an ideal 1.0 V node. A deck with the
+  real loads read 1.5 to 4.6 ns at tt from the fall of p2 to 0.1 % of the
+  level, against the project's 2.1 ns (design notes, section 2.20).
+* Sign-off time (``signoff_time``): 77 minutes on eight cores against an
+  aim of 50, and 495 CPU-minutes of analysis against 250 (design notes,
+  section 3).
+* Model SNDR goal and input noise (stretch rows): 54.1 to 55.2 dB against
+  60 dB, and 6.0 to 7.1 nA against 3 nA. The first integrator's own
+  devices set the noise.
+
+The model does not carry the input stage's distortion. Only the first
+integrator is drawn, and every other block is simulated on its schematic
+with estimated wire loads.
+
+.. to be filled: second planted circuit fault, with the figure that it moves

@@ -14,6 +14,14 @@ small. All analog circuits are hand-written SPICE on the kit's 3.3 V
 (sg13_hv) MOS devices, and the wake-up sequencer is synthesisable
 SystemVerilog in the 1.2 V domain.
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Its main plot, the
+model's output spectrum at ff_hot, the corner of the lowest SNDR, is shown
+below (model with the blocks characterised at ff_hot, first integrator
+extracted; `signoff sim signoff/modulator.toml model --corner ff_hot`,
+drawn by `doc/plots/spectrum.py`).
+
+![Output spectrum of the model at ff_hot](doc/model_spectrum.png)
+
 ## 1 Block diagram
 
 The signal path and the blocks that serve it are shown below.
@@ -174,6 +182,11 @@ corners, `make overload` the recovery from a 30 uA overload at the three
 corners, `make span_top` the whole circuit at 20 uA at the three corners,
 and `make comparator_threshold` the comparator's threshold and hysteresis
 in 30 mismatch samples (design notes, section 5).
+`make plots` runs the simulations of the datasheet's plots into
+build/plots and draws them into doc/ (about 7 minutes for the spectrum and
+the wake-up; `PLOTS="spectrum wakeup"` leaves out the first integrator's
+step, which runs int1_step on both views). It installs matplotlib, which
+only the plots import, and CI does not draw them.
 `make signoff` runs the whole sign-off, both configurations, and
 `make times` then adds up the analysis time that each of its runs printed.
 The design notes, section 3, give the run times.
@@ -191,4 +204,4 @@ Continuous integration is `.ci/run`.
 | tests/    | tests of the measurement scripts                        |
 | layout/   | klayout.db script of the first integrator and its plot  |
 | signoff/  | sign-off configurations, locked limits and pending list |
-| doc/      | design review table and design notes                    |
+| doc/      | datasheet, its plots and their scripts, design review table and design notes |
