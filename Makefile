@@ -111,7 +111,7 @@ PLOTS            ?= spectrum wakeup int1_step
 SPECTRUM_CORNER  ?= ff_hot
 WAKEUP_CORNER    ?= tt
 INT1_STEP_CORNER ?= tt
-INT1_STEP_RUNS   ?= normal
+INT1_STEP_RUNS   ?= up_normal down_normal
 PLOT_RUNS        := build/plots
 
 plots: $(addprefix plot_,$(PLOTS))

@@ -8,10 +8,13 @@ copier b's memory gate with its drain at x2, which the second integrator holds
 steady in reset, so it reads copier b's own current scaled by c1. Copier a
 samples in phi1 and copier b in phi2.
 
-settle_pct: the 25 uA step of the first sample after reset, read at the end
-of the next phi2. With phi2 stretched, copier b settles and the copy carries
-copier a's error alone; the normal run adds copier b's own error, and the run
-with both phases stretched is the settled reference. The worse copier is
+settle_pct: the DAC's bit, from a comparator latch at the loop's timing,
+steps copier a by 25 uA from a held state near +15 uA ("up") and one near
+-15 uA ("down"), in cycle kstep. The copy is read at the end of that cycle's
+phi2. With that phi2 stretched, copier b settles and the copy carries copier
+a's error alone; the normal run adds copier b's own error, and the run with
+both phases of the cycle stretched is the settled reference. All three share
+the history before the cycle. The worse copier of the two states is
 reported, in % of the step.
 
 leak_pct: the state is the copy's fall below its reset value, sampled at the
@@ -29,7 +32,9 @@ SETTLE_MARGIN = 1e-9      # sample this long before a phase ends
 RELEASE_CYCLE = 3         # first sample after reset, released at the fall of phi1 in cycle 2
 FIRST_HELD = 26           # the input stage's output filter has settled from the first-cycle level
 LEAST_CYCLES = 40         # cycles the leak fit must span
-RUNS = ("normal", "long2", "long", "plus", "zero", "minus")
+STATES = ("up", "down")
+STEP_RUNS = ("normal", "long2", "long")
+RUNS = tuple(f"{state}_{run}" for state in STATES for run in STEP_RUNS) + ("plus", "zero", "minus")
 
 
 def read_run(path):
@@ -56,17 +61,28 @@ def sample(run, timing, stretch1, stretch2, cycles, phase):
     return np.interp(ends, time, copy)
 
 
-def settling(normal, long2, long_run, timing, stretch):
+def step_copies(run, timing, kstep, stretch1, stretch2):
+    """The copy at the end of phi2 of the cycle before the step and of the
+    step's cycle, which alone is stretched."""
+    period, length, gap, first = timing
+    before = first + (kstep - 1) * period + 2 * length + gap - SETTLE_MARGIN
+    after = before + period + stretch1 + stretch2
+    time, copy = run
+    if after > time[-1]:
+        raise ValueError(f"run ends at {time[-1]:.4g} s, before the step's cycle does")
+    return np.interp([before, after], time, copy)
+
+
+def settling(normal, long2, long_run, timing, kstep, stretch):
     """Error of copier a and of copier b in % of the step."""
-    cycles = RELEASE_CYCLE + 1
-    copy_normal = sample(normal, timing, 0.0, 0.0, cycles, 2)
-    copy_long2 = sample(long2, timing, 0.0, stretch, cycles, 2)
-    copy_long = sample(long_run, timing, stretch, stretch, cycles, 2)
-    step = copy_long[RELEASE_CYCLE] - copy_long[RELEASE_CYCLE - 1]
-    if abs(step) < 1e-7:
-        raise ValueError("the step moved the copy by less than 0.1 uA")
-    error_a = copy_long2[RELEASE_CYCLE] - copy_long[RELEASE_CYCLE]
-    error_b = copy_normal[RELEASE_CYCLE] - copy_long2[RELEASE_CYCLE]
+    _, copy_normal = step_copies(normal, timing, kstep, 0.0, 0.0)
+    _, copy_long2 = step_copies(long2, timing, kstep, 0.0, stretch)
+    before, copy_long = step_copies(long_run, timing, kstep, stretch, stretch)
+    step = copy_long - before
+    if abs(step) < 1e-6:
+        raise ValueError("the step moved the copy by less than 1 uA")
+    error_a = copy_long2 - copy_long
+    error_b = copy_normal - copy_long2
     return 100 * abs(error_a / step), 100 * abs(error_b / step)
 
 
@@ -101,28 +117,36 @@ def leak(plus, zero, minus, timing, cycles):
 
 
 def measure(folder):
-    timing = np.loadtxt(os.path.join(folder, "int1_step_timing.txt"))
+    """Settling of copiers a and b for each state, and the leak of each sign."""
+    values = np.loadtxt(os.path.join(folder, "int1_step_timing.txt"))
     stretch = float(np.loadtxt(os.path.join(folder, "int1_step_stretch.txt")))
-    if timing.shape != (4,):
-        raise ValueError("timing file needs period, phase, gap and first edge")
+    if values.shape != (5,):
+        raise ValueError("timing file needs period, phase, gap, first edge and step cycle")
+    timing, kstep = tuple(values[:4]), int(round(values[4]))
+    if kstep <= RELEASE_CYCLE:
+        raise ValueError(f"the step's cycle {kstep} is not after the release")
     runs = {name: read_run(os.path.join(folder, f"int1_step_{name}.txt")) for name in RUNS}
     period, _, _, first = timing
+    settle = {}
+    for state in STATES:
+        settle[state] = settling(*(runs[f"{state}_{run}"] for run in STEP_RUNS),
+                                 timing, kstep, stretch)
     cycles = int((runs["zero"][0][-1] - first) // period)
-    settle_a, settle_b = settling(runs["normal"], runs["long2"], runs["long"], timing, stretch)
     leak_plus, leak_minus = leak(runs["plus"], runs["zero"], runs["minus"], timing, cycles)
-    return settle_a, settle_b, leak_plus, leak_minus
+    return settle, leak_plus, leak_minus
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        settle_a, settle_b, leak_plus, leak_minus = measure(folder)
+        settle, leak_plus, leak_minus = measure(folder)
     except (OSError, ValueError) as error:
         print(f"int1_step.py: {error}", file=sys.stderr)
         return 1
-    print(f"settle_a_pct = {settle_a:.5f}")
-    print(f"settle_b_pct = {settle_b:.5f}")
-    print(f"settle_pct = {max(settle_a, settle_b):.5f}")
+    for state in STATES:
+        print(f"settle_{state}_a_pct = {settle[state][0]:.5f}")
+        print(f"settle_{state}_b_pct = {settle[state][1]:.5f}")
+    print(f"settle_pct = {max(max(errors) for errors in settle.values()):.5f}")
     print(f"leak_plus_pct = {leak_plus:.5f}")
     print(f"leak_minus_pct = {leak_minus:.5f}")
     # a negative leak is a gain above one, just as far from an ideal integrator

@@ -33,11 +33,14 @@ xcb    gb   vss  cap_cmim w=16u l=16u
 
 * memory switches with dummies
 * Each copier settles through its switch (near 5 k at 1.2 um, by hand) into 0.38 pF;
-* at 0.6 um the extracted block lost 0.31 % a cycle at tt (design notes 2.18)
+* at 0.6 um the extracted block lost 0.31 % a cycle at tt (design notes 2.18).
+* A dummy's gate is its switch's gate inverted, so its channel forms only
+* after the switch has opened, from the charge that the switch left on the
+* storage node.
 xsa    y    sa   ga   vss  sg13_hv_nmos w=1.2u l=0.45u
-xda    ga   sa_b ga   vss  sg13_hv_nmos w=1.2u l=0.45u  ; full size: 3/4 size left 0.66% leak at ss_cold (design notes 2.1)
+xda    ga   sa_d ga   vss  sg13_hv_nmos w=0.6u l=0.45u   ; half size for an even split (design notes 2.29)
 xsb    y    sb   gb   vss  sg13_hv_nmos w=1.2u l=0.45u
-xdb    gb   sb_b gb   vss  sg13_hv_nmos w=1.2u l=0.45u
+xdb    gb   sb_d gb   vss  sg13_hv_nmos w=0.6u l=0.45u
 
 * input steering
 xsx    in   st   x    vss  sg13_hv_nmos w=2u l=0.45u
@@ -75,9 +78,11 @@ xnpd   yd   pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 * phase logic
 xipd   pd_b pd_a  vdda vss hv_inv
 xor1   sa_b phi1  rst_a vdda vss hv_nor2
-xia    sa   sa_b  vdda vss hv_inv
+xia    sa   sa_b  vdda vss hv_inv                      ; switch driver
+xiad   sa_d sa    vdda vss hv_inv                      ; dummy clock, after the switch opens
 xor2   sb_b phi2  rst_a vdda vss hv_nor2
 xib    sb   sb_b  vdda vss hv_inv
+xibd   sb_d sb    vdda vss hv_inv
 xi1    p1_b phi1  vdda vss hv_inv
 xi2    p1_d p1_b  vdda vss hv_inv
 xi3    p1_e p1_d  vdda vss hv_inv                      ; delays steering past the memory switch

@@ -1221,6 +1221,128 @@ The resistor takes 0.24 V more headroom at 24 uA, and vg at 20 uA sat at
 1.11, 0.57 and 1.64 V. ``input_tone`` read -72.2, -69.4 and -73.6 dBc, and
 the model's SNDR 54.99, 55.21 and 54.14 dB (``signoff sim``, same design).
 
+2.29 The first integrator's dummies switch after the switch opens
+-----------------------------------------------------------------
+
+Each memory switch's dummy had the NOR's output (sa_b) as its gate, which
+rises one gate delay before the switch's gate (sa) falls. The dummy's
+channel therefore formed while the switch still conducted, the copier loop
+supplied its charge through the switch, and the switch's own charge was
+left on the storage node. The full-size dummies met the leak limit only
+together with the 9 fF of wiring on y, which slowed the copier's settling
+(section 2.18), and the two terms did not track over the corners.
+
+Each dummy now has its own inverter (``xiad``, ``xibd``) from the switch's
+gate, so its channel forms only after the switch has opened and takes its
+charge from the storage node alone. The switch's driver (``xia``, ``xib``,
+the kit's minimum thick-oxide inverter) drives the switch's gate, the
+dummy's inverter and about 8 fF of extracted wiring, 13 fF in all by hand,
+within the clock's own 0.2 ns edge. With that edge the switch's channel
+charge splits about evenly between y and the storage node. ``int1_step``
+on the schematic at tt (``signoff sim --schematic``) with the new timing and
+three dummy widths read the figures below. The static leak is fitted to
+the states held under ones before the step (cycles 16 to 25 of the runs
+near +15 and -15 uA), where the copier samples no step. The row's leak
+runs move the state by 12.5 uA each cycle, so they add the copier's
+settling loss, which no dummy takes back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Dummy width
+     - static leak, %
+     - leak_plus / leak_minus, %
+     - settle_pct, %
+   * - 0.6 um
+     - -0.03
+     - 0.196 / 0.124
+     - 0.185
+   * - 0.9 um
+     - -0.48
+     - -0.165 / -0.252
+     - 0.209
+   * - 1.2 um
+     - -0.93
+     - -0.253 / -0.429
+     - 0.240
+
+The dummies are now half the switch's width (0.6 um), which cancels the
+held charge (static leak -0.03 % at tt). With the old timing the 1.2 um
+dummies read -0.748 % on the schematic at tt (section 2.18), and with the
+new timing -0.429 %. The layout draws the two inverters in the logic row
+and the narrower dummies (``layout/integrator1.py``), and ``signoff run
+signoff/integrator1.toml --only drc,lvs`` passed.
+
+On the schematic at the three corners (``signoff sim --schematic``) the
+static leak reads -0.03, -0.11 and +0.08 % at tt, ss_cold and ff_hot.
+SCHEMATIC_LEAK_TABLE
+
+2.30 The settling row's step from the DAC at the loop's timing
+--------------------------------------------------------------
+
+``int1_step`` made its settling step by releasing reset under a constant
+light, with the DAC's bit held. The step now comes from the DAC. A
+comparator of the bench's own, clocked by p2 as in the loop, drives the
+DAC's bit and bit_b from its latch, about 0.7 ns after p2 falls, as in
+``offset``. The light is 2.25 times the reference, which ones cancel, so
+the state holds, and the excursion of the light in the first sampled cycle
+sets it near +15 uA ("up") or -15 uA ("down"). A zero in cycle 26, after
+the input stage has settled from that excursion, then steps copier a by
+2.5 times the reference (25 uA at tt, 21 uA at ss_cold, 30 uA at ff_hot,
+since the DAC follows the reference). From cycle 26 on, the phases come
+from one-shot sources, so that one cycle can be stretched after a history
+that the three runs of each state share: normal, phi2 stretched by 93.6 ns
+(copier b settles and the copy carries copier a's error) and both
+stretched (the settled reference). The leak runs also take their bit from
+the latch now. The bench runs ten transient analyses a corner, about
+2 000 s of analysis at tt with other runs on the machine.
+
+The step from the up state leaves copier a at its lowest current, 40 uA
+below its bias at tt and about 34 uA below at ss_cold, within the 45 uA
+that the plan allows it. There it settles with a time constant near
+(C_ga + C_y)/gm of the memory. A diagnostic run at ss_cold on the
+schematic, which saved the storage node, the input stage's output and the
+DAC's output, read ga 0.9 mV from its final value at the end of the phase,
+falling with about 4.5 ns (gm near 85 uS). The input stage's output moved
+by 9.6 nA over the stretched phase and the DAC's by 0.5 nA, 0.04 % and
+0.002 % of the step. The figures below are the worse copier, with copier
+b's error in brackets.
+
+SETTLING_TABLE
+
+The reset-release step read 0.009 % at every corner, because it left the
+copier at its bias. The new step is what the loop's DAC does, and it
+fails the specification's 0.25 % at ss_cold on both views. The DAC's own
+settling into the real loads is inside this figure and is small, so
+``decision_real_loads`` leaves ``signoff/pending`` and ``decision`` keeps
+its stand-in loads for the comparator's own timing. The model keeps its
+settling parameter from each copier loop's group delay in a frozen phase
+(section 7.2), 0.0036 to 0.0053 % in the last sign-off, which is the linear
+settling at the copier's bias and leaves out the low-current case that
+this bench shows.
+
+Three changes were tried on the schematic at ss_cold, the state near
++15 uA:
+
+1. Dummy width (table of section 2.29, at tt): 0.185, 0.209 and 0.240 %
+   for 0.6, 0.9 and 1.2 um. The narrowest dummy is kept.
+2. Wider memory switches with half-size dummies: 0.302, 0.343 and
+   0.391 % for 1.2, 1.8 and 2.4 um. The switch's resistance does not set
+   the time constant.
+3. Copier sources of 66 uA instead of 60 uA (``xpja``, ``xpjb`` 8.8 um,
+   their resistors 3.3 um): 0.169 %. The memory's gm rises near its
+   lowest current, and so does its sampled noise: the model at ff_hot
+   (first integrator extracted) read 7.34 nA of input noise against
+   7.12 nA. The specification biases each copier at 60 uA, so this was not
+   kept.
+
+The row stays in ``signoff/pending``. The trade-off is that of a sampled
+copier: the time constant is C/gm and the sampled noise current goes as
+gm^2 kT/C, so their product goes as gm. Settling faster at the same noise
+needs a lower gm at the same current, a higher overdrive, for which x
+has no headroom at the copier's highest current (section 2.16).
+
 3 Run time of each bench
 ========================
 
@@ -2418,3 +2540,20 @@ integrator extracted, other blocks schematic, the input stage of section
 12.0, 10.0 and 13.7 nA against 6.5, 6.0 and 7.1 nA. The sign-off's
 ``[[fault]]`` entry expects ``spec:model_sndr`` to fail.
 
+
+8 Planted fault in the comparator's power-down
+==============================================
+
+``tests/faults/comparator_clamp_on_n.patch`` draws the comparator's
+power-down clamp ``xoin`` on n, the gain stage's input, instead of in, a
+slip of one letter. In power-down ``xon`` pulls n to VDDA at the same time,
+so the two switches conduct from VDDA to vss while pd is high, and in is
+left unclamped. The switch is off while the modulator converts, and the
+``decision`` bench at tt read the same figures with and without the patch
+(0.578 ns to the bit, 1.289 ns to the DAC's level), so the fault is aimed at
+the ``powerdown`` bench, whose runs take 30 to 60 s of analysis. On a copy of
+the project with the patch, ``signoff sim signoff/modulator.toml powerdown``
+at the three corners (first integrator extracted, other blocks schematic)
+read 207.2, 164.5 and 253.6 uA at tt, ss_cold and ff_hot against 0.0080,
+0.00088 and 0.391 uA on the design, against the specification's 2 uA. The
+sign-off's ``[[fault]]`` entry expects ``spec:powerdown_current`` to fail.

@@ -317,9 +317,9 @@ The landing that closed corners and mismatch and drew the first integrator
 was reviewed, and its sign-off was rerun on a clean clone of a slower
 machine of the project's kind (*Review of the corners-and-layout landing*,
 section 2). The table gives each finding's failing case, its severity, the
-fix and the run or row that covers it. G2 to G6 concern the first
-integrator's repair, the settling bench and the datasheet, which are later
-work; their entries say so.
+fix and the run or row that covers it. The last entry is not a finding of
+that review but the second planted circuit fault, kept here with the case
+that it guards.
 
 .. list-table::
    :header-rows: 1
@@ -350,42 +350,64 @@ work; their entries say so.
      - The first integrator meets its leak only through y's wiring
        capacitance (-0.75 % a cycle on the schematic at tt).
      - High
-     - Later work: the dummy's own clock after the switch opens, its width
-       for the charge left, and a driver sized for the switch.
-     - Not yet built.
+     - Each dummy's gate comes from its own inverter on the switch's gate,
+       so the dummy turns on after the switch opens. The dummies are half
+       the switch's width, which cancels the held charge (static leak
+       -0.03 % at tt against -0.93 % for full-size dummies, schematic),
+       and the cell is redrawn (design notes, section 2.29).
+     - ``int1_leak`` (``int1_step``): extracted in CI, schematic by
+       ``signoff sim --schematic`` at three corners, extracted at ff_hot
+       with y's wiring halved and doubled (section 2.29); DRC, LVS and
+       ``floating_dummy`` in ``signoff/integrator1.toml``.
    * - G3
      - The settling row's step is the release of reset, not the DAC's
        switching at the loop's timing.
      - Medium
-     - Later work: the DAC's bit from a latch at the loop's timing, from
-       held states near +15 and -15 uA.
-     - Not yet built; ``decision_real_loads`` stays in ``signoff/pending``.
+     - The DAC's bit comes from a comparator latch of the bench's own, and
+       steps copier a by 2.5 times the reference from held states near
+       +15 and -15 uA, with one cycle stretched in the reference runs. The
+       step from +15 uA leaves copier a near its lowest current, where it
+       misses 0.25 % at ss_cold (design notes, section 2.30).
+     - ``int1_settling`` (``int1_step``), listed in ``signoff/pending``
+       at ss_cold; ``decision_real_loads`` leaves the list, since the
+       DAC's settling into the real loads is inside this figure.
    * - G3 (model)
      - The model's settling parameter would come from the same step.
      - Medium
-     - For now the model takes each copier's settling from its loop's
-       group delay in a frozen phase (design notes, section 7.2).
+     - The model keeps each copier's settling from its loop's group delay
+       in a frozen phase, the linear settling at the copier's bias; the
+       design notes (section 2.30) say what it leaves out.
      - ``model`` (settling1 and settling2 per corner).
    * - G4
      - The reference's gain under mismatch is judged nowhere.
      - Medium
-     - Later work: the DAC's levels over 30 mismatch samples from the
-       model's characterisation deck.
-     - Not yet built.
+     - G4_FIX
+     - G4_COVER
    * - G5
      - The photodiode sits at 0.8 to 1 V of reverse bias (about 5 pF), and
        ``input_stability`` kept little margin at ff_hot.
      - Low
-     - ``input_loop`` now reads the regulation loop's output at the
-       mirror's input side, ahead of the new output filter, where it rang
-       up to 12.3 %. The common-gate device's source resistor is doubled,
-       which lowers the input node's pole (5.5 % at ff_hot). The bench's
-       photodiode holds its junction's capacitance at 0.7 V of reverse
-       bias, 5.4 pF (design notes, sections 2.27 and 2.28). The datasheet
-       statement of the junction's bias is later work.
+     - ``input_loop`` reads the regulation loop at the mirror's input side,
+       and the common-gate device's source resistor is doubled: 5.5 % at
+       ff_hot against 10 %, a margin of 45 % (design notes, section 2.28).
+       The datasheet states the junction's bias and capacitance at each
+       corner (section 3).
      - ``input_stability`` (``input_loop``).
    * - G6
      - ``overload_recovery`` resolves one output in 128 against 1 %.
      - Low
-     - Later work: stated in the datasheet.
+     - The datasheet states that 0.977 % is one output in 128, so the row
+       cannot tell a perfect recovery from one count off (section 7).
      - ``overload_recovery`` (outside CI, ``make overload``).
+   * - Fault
+     - A power-down switch drawn on the wrong net is seen by no row that
+       converts, since the switch is off while the modulator runs.
+     - Medium
+     - The planted fault ``comparator_clamp_on_n`` draws the comparator's
+       clamp of in on n, which xon pulls to VDDA in power-down, so the two
+       switches conduct across the supply while pd is high (design notes,
+       section 8).
+     - ``powerdown_current`` (``powerdown``): 207.2, 164.5 and 253.6 uA
+       at tt, ss_cold and ff_hot on the planted copy against 0.0080,
+       0.00088 and 0.391 uA on the design (``signoff sim``); the faults
+       check in CI.

@@ -42,9 +42,9 @@ XMB   = (4.0,  2.0)
 XCA   = (16.0, 16.0)
 XCB   = (16.0, 16.0)
 XSA   = (1.2,  0.45)
-XDA   = (1.2,  0.45)
+XDA   = (0.6,  0.45)
 XSB   = (1.2,  0.45)
-XDB   = (1.2,  0.45)
+XDB   = (0.6,  0.45)
 XSX   = (2.0,  0.45)
 XSD   = (2.0,  0.45)
 XMC   = (0.63, 2.0)
@@ -362,11 +362,11 @@ SWITCHES = [ptap("ptap_n2l"),
             nmos("xnpv", XNP, "vcn", "vss", "pd_a"),
             nmos("xnpm", XNP, "dump", "vss", "pd_a"),
             nmos("xsd", XSD, "dump", "in", "st_b"),
-            nmos("xda", XDA, "ga", "ga", "sa_b"),
+            nmos("xda", XDA, "ga", "ga", "sa_d"),
             nmos("xsa", XSA, "ga", "y", "sa"),
             nmos("xnpy", XNP, "y", "vss", "pd_a"),
             nmos("xsb", XSB, "y", "gb", "sb"),
-            nmos("xdb", XDB, "gb", "gb", "sb_b"),
+            nmos("xdb", XDB, "gb", "gb", "sb_d"),
             nmos("xsx", XSX, "x", "in", "st"),
             nmos("xnpx", XNP, "x", "vss", "pd_a"),
             ptap("ptap_n2r")]
@@ -375,7 +375,7 @@ connect(lower_row, chan_a, chan_a2)
 routes += [(chan_a2, "upper", ["vss", x, None, "stack"]) for x in (-half, half)]
 n2_y = chan_a2.bottom - max_finger(SWITCHES)
 row(SWITCHES, n2_y, sd="up", gate_side="down", centre="xnpy")
-chan_n2 = Channel(n2_y - GATE_BAND, ["sa_b", "sa", "sb", "sb_b", "st", "st_b", "pd_a"])
+chan_n2 = Channel(n2_y - GATE_BAND, ["sa_d", "sa", "sb", "sb_d", "st", "st_b", "pd_a"])
 # vss between the two drops of each memory switch, which y shares
 for name in ("xsa", "xsb"):
     source, drain = terminals[name][:2]
@@ -386,8 +386,10 @@ connect([e["name"] for e in SWITCHES if e["kind"] != "axis"], chan_a2, chan_n2)
 LOGIC = [("inv", "xipd", ["pd_a"], "pd_b"),
          ("nor", "xor1", ["phi1", "rst_a"], "sa_b"),
          ("inv", "xia", ["sa_b"], "sa"),
+         ("inv", "xiad", ["sa"], "sa_d"),
          ("nor", "xor2", ["phi2", "rst_a"], "sb_b"),
          ("inv", "xib", ["sb_b"], "sb"),
+         ("inv", "xibd", ["sb"], "sb_d"),
          ("inv", "xi1", ["phi1"], "p1_b"),
          ("inv", "xi2", ["p1_b"], "p1_d"),
          ("inv", "xi3", ["p1_d"], "p1_e"),
@@ -397,8 +399,8 @@ riser_x = {"ga": -half - 0.5, "gb": half + 0.5}
 lp_y = chan_n2.bottom - max(INV_P[0], NOR_P[0])
 middles = [f"{name}.m" for kind, name, _, _ in LOGIC if kind == "nor"]
 chan_l = Channel(lp_y - GATE_BAND,
-                 ["vdda"] + middles + ["phi1", "phi2", "rst_a", "pd_a", "pd_b", "sa_b", "sa",
-                                       "sb_b", "sb", "p1_b", "p1_d", "p1_e", "st", "st_b", "vss"])
+                 ["vdda"] + middles + ["phi1", "phi2", "rst_a", "pd_a", "pd_b", "sa_b", "sa", "sa_d",
+                                       "sb_b", "sb", "sb_d", "p1_b", "p1_d", "p1_e", "st", "st_b", "vss"])
 ln_y = chan_l.bottom - GATE_BAND - INV_N[0]
 upper, lower = [ntap("ntap_ll")], [ptap("ptap_ll")]
 for kind, name, inputs, output in LOGIC:
@@ -449,8 +451,8 @@ for net, name, index in (("vcn", "xpvc", 1),
                          ("out1", "xpc", 1), ("dump", "xpdj", 1), ("sdj", "xpdj", 0),
                          ("sdc", "xpdc", 0), ("sref", "xpref", 0), ("sja", "xpja", 0),
                          ("scv", "xpcv", 0), ("sjb", "xpjb", 0), ("svc", "xpvc", 0),
-                         ("sc", "xpc", 0), ("sa_b", "xor1.pb", 1), ("sa", "xia.p", 1),
-                         ("sb_b", "xor2.pb", 1), ("sb", "xib.p", 1), ("st", "xor3.pb", 1),
+                         ("sc", "xpc", 0), ("sa_d", "xiad.p", 1), ("sa", "xia.p", 1),
+                         ("sb_d", "xibd.p", 1), ("sb", "xib.p", 1), ("st", "xor3.pb", 1),
                          ("st_b", "xis.p", 1), ("pd_a", "xipd.p", 2)):
     riser_x[net] = terminals[name][index][1]
 

@@ -245,7 +245,7 @@ def test_logic_without_ready_or_pd_refused(tmp_path):
 #------------------------------------------------------------------------------
 # First integrator's step
 #------------------------------------------------------------------------------
-TIMING = (48.83e-9, 23.4e-9, 1e-9, 10e-9)
+TIMING = (48.83e-9, 23.4e-9, 1e-9, 10e-9, 3)
 
 
 def step_folder(base, view, timing=TIMING, stop=300e-9, columns=2):
@@ -255,13 +255,13 @@ def step_folder(base, view, timing=TIMING, stop=300e-9, columns=2):
     time = np.linspace(0, stop, 1501)
     current = np.where(time > 160e-9, 7.1e-6, 11.0e-6)
     data = np.column_stack([time, current] + [current] * (columns - 2))
-    np.savetxt(path / "int1_step_normal.txt", data)
+    np.savetxt(path / "int1_step_up_normal.txt", data)
     return base / view
 
 
 def test_step_window_in_cycles(tmp_path):
     path = step_folder(tmp_path, "e") / "spec" / "int1_step" / "tt"
-    time, current = step_plot.window(*step_plot.read_copy(path, "normal"), TIMING, (2, 5))
+    time, current = step_plot.window(*step_plot.read_copy(path, "up_normal"), TIMING, (2, 5))
     assert time[0] == pytest.approx(0, abs=0.3)
     assert time[-1] == pytest.approx(3 * 48.83, abs=0.3)
     edge = time[np.argmax(current < 9e-6)]
@@ -270,23 +270,33 @@ def test_step_window_in_cycles(tmp_path):
 
 def test_step_views_read(tmp_path):
     folders = (step_folder(tmp_path, "s"), step_folder(tmp_path, "e"))
-    views = step_plot.read_views(folders, "tt", ["normal"], (2.0, 5.5))
+    views = step_plot.read_views(folders, "tt", ["up_normal"], (2.0, 5.5))
     assert set(views) == {"schematic", "extracted"}
 
 
 def test_step_run_short_garbled_or_missing_refused(tmp_path):
     path = step_folder(tmp_path, "a", stop=200e-9) / "spec" / "int1_step" / "tt"
     with pytest.raises(figure.PlotError, match="window"):
-        step_plot.window(*step_plot.read_copy(path, "normal"), TIMING, (2.0, 5.5))
+        step_plot.window(*step_plot.read_copy(path, "up_normal"), TIMING, (2.0, 5.5))
     path = step_folder(tmp_path, "b", columns=3) / "spec" / "int1_step" / "tt"
     with pytest.raises(figure.PlotError, match="expected"):
-        step_plot.read_copy(path, "normal")
+        step_plot.read_copy(path, "up_normal")
     with pytest.raises(figure.PlotError):
-        step_plot.read_copy(path, "long")
+        step_plot.read_copy(path, "up_long")
+
+
+def test_step_default_window_around_the_step(tmp_path):
+    assert step_plot.default_window(step_folder(tmp_path, "s"), "tt") == (2.0, 3.98)
+
+
+def test_step_old_timing_refused(tmp_path):
+    path = step_folder(tmp_path, "o", timing=TIMING[:4]) / "spec" / "int1_step" / "tt"
+    with pytest.raises(figure.PlotError, match="step's cycle"):
+        step_plot.read_timing(path)
 
 
 def test_step_views_with_other_timing_refused(tmp_path):
-    other = (48.83e-9, 23.4e-9, 1e-9, 20e-9)
+    other = (48.83e-9, 23.4e-9, 1e-9, 20e-9, 3)
     folders = (step_folder(tmp_path, "s"), step_folder(tmp_path, "e", timing=other))
     with pytest.raises(figure.PlotError, match="timing"):
-        step_plot.read_views(folders, "tt", ["normal"], (2.0, 5.5))
+        step_plot.read_views(folders, "tt", ["up_normal"], (2.0, 5.5))

@@ -7,11 +7,12 @@
 one with the drawn block extracted. Each named run is the bench's file
 int1_step_RUN.txt (time and the copy's current i(vout1)), and the window
 is given in cycles of the bench's timing file int1_step_timing.txt
-(period, phase, gap and first edge). Reset falls in cycle 2 and the step
-is sampled in cycle 3 of the bench as it stands, hence the default.
+(period, phase, gap, first edge and the step's cycle). By default it runs
+from the cycle before the step to the end of the step's cycle, where the
+normal runs end.
 
     python3 doc/plots/int1_step.py build/plots/int1_step_schematic
-            build/plots/int1_step_extracted --corner tt --runs normal
+            build/plots/int1_step_extracted --corner tt --runs up_normal down_normal
             -o doc/int1_step.png
 """
 import argparse
@@ -21,7 +22,6 @@ import numpy as np
 
 import figure
 
-WINDOW = (2.0, 5.5)        # the normal run ends at 300 ns, in cycle 5
 VIEWS = ("schematic", "extracted")
 STYLES = ("-", "--", ":", "-.")
 
@@ -31,8 +31,9 @@ def read_timing(path):
         timing = np.loadtxt(path / "int1_step_timing.txt")
     except (OSError, ValueError) as error:
         raise figure.PlotError(f"{path}: no timing file ({error})") from None
-    if timing.shape != (4,) or not np.all(np.isfinite(timing)) or timing[0] <= 0:
-        raise figure.PlotError(f"{path}: the timing file needs period, phase, gap and first edge")
+    if timing.shape != (5,) or not np.all(np.isfinite(timing)) or timing[0] <= 0:
+        raise figure.PlotError(f"{path}: the timing file needs period, phase, gap, first edge "
+                               "and the step's cycle")
     return timing
 
 
@@ -52,13 +53,21 @@ def read_copy(path, run):
 
 def window(time, current, timing, cycles):
     """The part of a run inside the window, time in ns from its start."""
-    period, _, _, first = timing
+    period, _, _, first, _ = timing
     start, stop = (first + cycle * period for cycle in cycles)
     if time[0] > start or time[-1] < stop:
         raise figure.PlotError(f"the run covers {time[0]:.3g} to {time[-1]:.3g} s, "
                                f"not the window {start:.3g} to {stop:.3g} s")
     keep = (time >= start) & (time <= stop)
     return (time[keep] - start) * 1e9, current[keep]
+
+
+def default_window(folder, corner):
+    """From the cycle before the step to just inside the end of the step's
+    cycle, where the normal runs end."""
+    path, _ = figure.deck_run(folder, "int1_step", corner, [])
+    step = read_timing(path)[4]
+    return step - 1.0, step + 0.98
 
 
 def read_views(folders, corner, runs, cycles):
@@ -78,7 +87,7 @@ def draw(views, corner, cycles, commands, output):
     plt = figure.pyplot()
     page, axis = plt.subplots(figsize=(figure.WIDTH, 4.6))
     timing = views[VIEWS[0]][0]
-    period, phase, gap, _ = timing
+    period, phase, gap, _, _ = timing
 
     # phi2 of each cycle, when copier b samples and the copy follows it
     for cycle in range(int(np.floor(cycles[0])), int(np.ceil(cycles[1]))):
@@ -92,7 +101,7 @@ def draw(views, corner, cycles, commands, output):
     axis.set_xlim(0, (cycles[1] - cycles[0]) * period * 1e9)
     axis.set_xlabel(f"Time from the start of cycle {cycles[0]:g} (ns); phi2 shaded")
     axis.set_ylabel("Output copy current i(vout1) (uA)")
-    axis.set_title(f"First integrator, 25 uA step at {corner}: schematic and extracted layout")
+    axis.set_title(f"First integrator, 25 uA DAC step at {corner}: schematic and extracted layout")
     axis.legend(loc="best", fontsize=8)
     page.tight_layout(rect=(0, 0.07, 1, 1))
     footnote = (f"Runs: {commands[0]}\n{commands[1]}\n"
@@ -105,22 +114,22 @@ def main():
     parser.add_argument("schematic", help="folder of the int1_step run made with --schematic")
     parser.add_argument("extracted", help="folder of the int1_step run on the drawn block")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--runs", nargs="+", default=["normal"],
+    parser.add_argument("--runs", nargs="+", default=["up_normal", "down_normal"],
                         help="run names, the RUN of int1_step_RUN.txt")
-    parser.add_argument("--window", nargs=2, type=float, default=WINDOW,
+    parser.add_argument("--window", nargs=2, type=float,
                         metavar=("FIRST", "LAST"), help="window in cycles of the timing file")
     parser.add_argument("-o", "--output", required=True)
     arguments = parser.parse_args()
-    if not arguments.window[0] < arguments.window[1]:
-        print("int1_step.py: the window must end after it starts", file=sys.stderr)
-        return 1
     folders = (arguments.schematic, arguments.extracted)
     commands = [f"signoff sim signoff/modulator.toml int1_step --corner {arguments.corner}"
                 f"{' --schematic' if view == 'schematic' else ''} --out {folder}"
                 for view, folder in zip(VIEWS, folders)]
     try:
-        views = read_views(folders, arguments.corner, arguments.runs, arguments.window)
-        draw(views, arguments.corner, arguments.window, commands, arguments.output)
+        cycles = arguments.window or default_window(folders[0], arguments.corner)
+        if not cycles[0] < cycles[1]:
+            raise figure.PlotError("the window must end after it starts")
+        views = read_views(folders, arguments.corner, arguments.runs, cycles)
+        draw(views, arguments.corner, cycles, commands, arguments.output)
     except (figure.PlotError, OSError, ValueError) as error:
         print(f"int1_step.py: {error}", file=sys.stderr)
         return 1
