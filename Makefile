@@ -10,7 +10,7 @@ JOBS     ?= 4
 BENCHES  := int1_step int1_loop int2_loop input_loop offset bias_startup \
             decision shifters wakeup convert powerdown input_tone logic flow model
 
-.PHONY: all convert overload span_top comparator_threshold crossings test deps signoff times pending clean $(BENCHES)
+.PHONY: all convert overload span_top comparator_threshold dac_mismatch crossings test deps signoff times pending clean $(BENCHES)
 .PHONY: model_corners plots plot_deps plot_spectrum plot_wakeup plot_int1_step
 
 all: deps sequencer build/layout/integrator1.gds build/model_bench.vvp
@@ -53,6 +53,14 @@ overload: all deps
 # at tt, outside CI (about 80 s a sample); figures in the design notes
 comparator_threshold: all deps
 	$(SIGNOFF) sim $(CONFIG) comparator_offset --corner tt --samples 30 -j $(JOBS)
+
+# DAC levels and reference under mismatch, 30 fixed-seed samples at tt,
+# outside CI (about 80 s a sample); table in build/dac_mismatch/levels.csv
+dac_mismatch: all deps
+	$(SIGNOFF) sim $(CONFIG) dac_levels --corner tt --samples 30 -j $(JOBS) \
+	  --out build/dac_mismatch/runs
+	$(PYTHON) bench/dac_mismatch.py build/dac_mismatch/runs --samples 30 \
+	  --table build/dac_mismatch/levels.csv
 
 # top of the span, 20 uA at the three corners, outside CI (about 40 minutes a corner)
 span_top: all deps
