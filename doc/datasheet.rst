@@ -345,7 +345,13 @@ The error at 6 uA at ss_cold and ff_hot comes from the DAC's levels, which
 follow the reference current (section 4.2). One output in 256 is 0.49 % of
 span, so the agreement row resolves no finer than that.
 
-.. to be filled: DAC levels under mismatch (30 samples at tt), beside the offset row
+The conversion rows run without mismatch. Over 30 fixed-seed mismatch
+samples at tt (``make dac_mismatch``, bias and DAC on their schematics) the
+DAC's span into the first integrator has a sigma of 1.49 % and the
+reference 1.46 %, which moves the 6 uA reading by 1.35 % of span at
+3 sigma (sigma 0.45 %). Added to the readings above, that would take
+ff_hot to 6.25 % against the 6 % limit. With the input stage's own draws
+as well, 3 sigma is 2.28 % (design notes, section 2.31).
 
 4.2 Wake-up, power-down and reference
 -------------------------------------
@@ -718,11 +724,17 @@ same outputs feed the real blocks.
 6.3 First integrator step
 -------------------------
 
-The step of the first integrator's output copy on its schematic and
-extracted from its layout is drawn by ``doc/plots/int1_step.py``
-(``make plots PLOTS=int1_step``). That plot has not been made yet.
+.. figure:: int1_step.png
+   :width: 100%
 
-.. to be filled: figure int1_step.png, schematic and extracted views, with its run
+   The first integrator's output copy, which follows copier b, through the
+   cycle before the step and the step's cycle at tt, on the schematic and
+   extracted from the layout, for the states held near +15 uA (up) and
+   -15 uA (down). The DAC's bit steps copier a by 25 uA in phi1, and copier
+   b copies it in phi2. Runs: the step runs of ``signoff sim
+   signoff/modulator.toml int1_step --corner tt``, with ``--schematic`` for
+   the schematic, on the design of design notes section 2.29, drawn by
+   ``doc/plots/int1_step.py``.
 
 6.4 Layout
 ----------
@@ -759,10 +771,19 @@ rows.
   off. Every window that starts 10, 6 and 2 cycles after the light's
   return at tt, ss_cold and ff_hot is within 1 % (design notes, section
   2.23). The run predates the input stage's output filter.
-* DAC settling into the real loads (``decision_real_loads``): the
-  ``decision`` bench ends the DAC on an ideal 1.0 V node. A deck with the
-  real loads read 1.5 to 4.6 ns at tt from the fall of p2 to 0.1 % of the
-  level, against the project's 2.1 ns (design notes, section 2.20).
+* First integrator's settling (``int1_settling``): a 25 uA step from the
+  DAC that leaves copier a near its lowest current settles to 0.30 % on
+  the schematic and 0.32 % extracted at ss_cold, against 0.25 %. The
+  memory's time constant there is (C_ga + C_y)/gm, about 4.5 ns, and the
+  sampled noise bounds gm from the other side (design notes, section
+  2.30).
+* Model SNDR at ff_hot (``model_sndr``): 53.70 dB against 54 dB. The
+  first integrator's sampled noise, 7.1 nA input-referred, sets about
+  53.6 dB with the quantisation noise, and one record's figure moves by
+  about 0.4 dB with the loop (design notes, section 7.8).
+* Reference gain under mismatch (``reference_mismatch``): 3 sigma moves
+  the 6 uA reading by 1.35 % of span, which would take ff_hot past 6 %
+  (section 4.1).
 * Sign-off time (``signoff_time``): 77 minutes on eight cores against an
   aim of 50, and 495 CPU-minutes of analysis against 250 (design notes,
   section 3).
@@ -774,4 +795,35 @@ The model does not carry the input stage's distortion. Only the first
 integrator is drawn, and every other block is simulated on its schematic
 with estimated wire loads.
 
-.. to be filled: second planted circuit fault, with the figure that it moves
+8 Planted faults
+================
+
+The sign-off plants the slips in the following table in a copy of the
+design and requires each to fail the named check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50 26
+
+   * - Fault
+     - Slip
+     - Fails
+   * - ``floating_dummy``
+     - The end dummies of the first integrator's memory array drawn without
+       their gate ties
+     - LVS of the drawn cell
+   * - ``input_filter_bypass``
+     - The input mirror's output devices left on mi instead of the filtered
+       line
+     - ``model_sndr``
+   * - ``comparator_clamp_on_n``
+     - The comparator's power-down clamp of in drawn on n, which conducts
+       against xon across the supply in power-down
+     - ``powerdown_current`` (207, 164 and 254 uA at tt, ss_cold and
+       ff_hot)
+   * - ``sequencer_ready_early``
+     - ready raised one clock edge early
+     - ``logic_bench``
+   * - ``sndr_band_edge``, ``sndr_signal_scale``
+     - The SNDR script's band edge and signal scale off by a factor of two
+     - the SNDR script's tests

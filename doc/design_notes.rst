@@ -1274,9 +1274,70 @@ new timing -0.429 %. The layout draws the two inverters in the logic row
 and the narrower dummies (``layout/integrator1.py``), and ``signoff run
 signoff/integrator1.toml --only drc,lvs`` passed.
 
-On the schematic at the three corners (``signoff sim --schematic``) the
-static leak reads -0.03, -0.11 and +0.08 % at tt, ss_cold and ff_hot.
-SCHEMATIC_LEAK_TABLE
+The table below gives the leak at the three corners on both views. The
+schematic runs are ``signoff sim --schematic`` of the whole bench, and the
+extracted ones are hand-run cuts of the bench on the extracted cell through
+``signoff sim``, the step runs and the leak runs apart. The sign-off's own
+figures are in the datasheet, section 4.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - schematic, leak_plus / leak_minus, %
+     - schematic, static, %
+     - extracted, leak_plus / leak_minus, %
+     - extracted, static, %
+   * - tt
+     - 0.196 / 0.124
+     - -0.03
+     - 0.373 / 0.308
+     - 0.15
+   * - ss_cold
+     - 0.194 / 0.100
+     - -0.11
+     - 0.322 / 0.262
+     - 0.03
+   * - ff_hot
+     - 0.279 / 0.262
+     - 0.08
+     - 0.489 / 0.483
+     - 0.31
+
+The row is met at every corner on both views, by 0.011 % at ff_hot
+extracted. The leak is now a loss at every corner, where the old timing
+gave a gain above one on the schematic, and the extracted view loses more
+than the schematic because y's 9 fF slow the copier's settling. The run
+at ff_hot was repeated by hand on the extracted netlist of ``signoff sim``
+(ngspice with signoff's start-up file in a copy of the run folder), with
+every extracted capacitor on y, 19 of them, halved and then doubled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Extracted at ff_hot
+     - leak_plus / leak_minus, %
+     - static, %
+     - settle_pct, %
+   * - y's capacitors halved
+     - 0.397 / 0.386
+     - 0.21
+     - 0.154
+   * - as extracted
+     - 0.489 / 0.483
+     - 0.31
+     - 0.159
+   * - y's capacitors doubled
+     - 0.695 / 0.692
+     - 0.55
+     - 0.169
+
+The leak no longer changes sign with y's wiring, but it still grows with
+it, by about 0.2 % a cycle for each 9 fF at ff_hot, and doubled wiring on
+y fails the limit. The loss is the copier's settling loss at its lowest
+current (section 2.30), which y's capacitance slows.
 
 2.30 The settling row's step from the DAC at the loop's timing
 --------------------------------------------------------------
@@ -1298,9 +1359,9 @@ stretched (the settled reference). The leak runs also take their bit from
 the latch now. The bench runs ten transient analyses a corner, about
 2 000 s of analysis at tt with other runs on the machine.
 
-The step from the up state leaves copier a at its lowest current, 40 uA
-below its bias at tt and about 34 uA below at ss_cold, within the 45 uA
-that the plan allows it. There it settles with a time constant near
+The step from the up state takes copier a about 15 plus 25 uA below its
+bias at tt, by the bench's design, within the 45 uA that the plan allows
+it, and the state and step scale with the reference at the other corners. There it settles with a time constant near
 (C_ga + C_y)/gm of the memory. A diagnostic run at ss_cold on the
 schematic, which saved the storage node, the input stage's output and the
 DAC's output, read ga 0.9 mV from its final value at the end of the phase,
@@ -1309,7 +1370,34 @@ by 9.6 nA over the stretched phase and the DAC's by 0.5 nA, 0.04 % and
 0.002 % of the step. The figures below are the worse copier, with copier
 b's error in brackets.
 
-SETTLING_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - schematic, up, %
+     - schematic, down, %
+     - extracted, up, %
+     - extracted, down, %
+   * - tt
+     - 0.185 (0.005)
+     - 0.082 (0.002)
+     - 0.229 (0.008)
+     - 0.081 (0.005)
+   * - ss_cold
+     - 0.302 (0.005)
+     - 0.071 (0.003)
+     - 0.317 (0.006)
+     - 0.075 (0.005)
+   * - ff_hot
+     - 0.132 (0.006)
+     - 0.088 (0.002)
+     - 0.159 (0.009)
+     - 0.091 (0.004)
+
+The schematic figures are ``signoff sim --schematic`` of the whole bench,
+and the extracted ones its step runs through ``signoff sim`` (the run was
+stopped before its leak runs).
 
 The reset-release step read 0.009 % at every corner, because it left the
 copier at its bias. The new step is what the loop's DAC does, and it
@@ -1342,6 +1430,77 @@ copier: the time constant is C/gm and the sampled noise current goes as
 gm^2 kT/C, so their product goes as gm. Settling faster at the same noise
 needs a lower gm at the same current, a higher overdrive, for which x
 has no headroom at the copier's highest current (section 2.16).
+
+2.31 The reference's gain under mismatch
+----------------------------------------
+
+The offset row does not see the reference's gain, since at zero input the
+DAC's levels scale with it, and the conversion rows run without mismatch.
+``bench/dac_levels.sp`` is the loop of the model's characterisation deck
+cut to the cycles that the DAC's levels need, with an ammeter in the
+reference line, and ``make dac_mismatch`` runs it over 30 fixed-seed
+mismatch samples at tt (``signoff sim --samples 30``, bias, DAC and input
+stage on their schematics, the first integrator extracted with the dummies
+of section 2.18), about 80 s of analysis a sample. It read the figures
+below, sigma in % of the mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Quantity
+     - mean
+     - sigma, %
+     - min
+     - max
+   * - DAC into x1, high (uA)
+     - 22.529
+     - 1.48
+     - 21.819
+     - 23.139
+   * - DAC into x1, low (uA)
+     - -2.500
+     - 1.65
+     - -2.600
+     - -2.423
+   * - DAC into x1, span (uA)
+     - 25.029
+     - 1.49
+     - 24.255
+     - 25.739
+   * - DAC into x0.5, span (uA)
+     - 12.512
+     - 1.52
+     - 12.100
+     - 12.832
+   * - Reference (uA)
+     - 10.017
+     - 1.46
+     - 9.712
+     - 10.269
+   * - Input stage's output at 6 uA (uA)
+     - 5.978
+     - 2.09
+     - 5.682
+     - 6.204
+
+The loop holds the mean of the first DAC's output equal to the input
+stage's draw I, so the ones fraction is (I - L)/(H - L), and the decoded
+input is 25 uA times it less 2.5 uA. With I at 6 uA, the levels' draws
+move the 6 uA reading by 1.35 % of span at 3 sigma (sigma 0.45 %, -0.69 to
+1.02 % over the samples). Added to the reading of each corner without
+mismatch (0.51, 3.89 and 4.90 % in the last sign-off), that takes ff_hot
+to 6.25 %, past the conversion row's 6 %. With the input stage's own
+draws as well, 3 sigma is 2.28 %. The conversion row is judged without
+mismatch, so this is a statement of the datasheet and not a row.
+
+A trial on a copy of the design, with the beta-multiplier's pair four
+times larger (``xna`` 400/1 um, ``xnb`` 3200/1 um) and every bias sink
+8/4 um, read the reference's sigma at 0.99 % and 3 sigma of the reading
+at 0.96 % (ff_hot 5.86 %). The larger core needs a stronger start-up kick
+for its 3600 um2 of gate, and that change has not yet been through the
+sign-off, so the design keeps its present core and the item stays in
+``signoff/pending``.
 
 3 Run time of each bench
 ========================
@@ -2540,6 +2699,24 @@ integrator extracted, other blocks schematic, the input stage of section
 12.0, 10.0 and 13.7 nA against 6.5, 6.0 and 7.1 nA. The sign-off's
 ``[[fault]]`` entry expects ``spec:model_sndr`` to fail.
 
+
+7.8 The model's SNDR at ff_hot with the new dummies
+---------------------------------------------------
+
+With the dummies of section 2.29 the model at ff_hot (``signoff sim``,
+first integrator extracted) read 53.70 dB against 54.14 dB before, and
+64.98 dB became 65.58 dB without noise. The input-referred noise stayed at
+7.12 nA and the fitted leak1 rose from 0.11 to 0.38 %. For the -6 dBFS tone
+(3.54 uA rms) that noise alone sets 53.9 dB, and with the run's
+quantisation noise 53.6 dB, so the row sits on its limit at ff_hot by
+design. One record of 16384 outputs holds 128 bins in the
+band, so its noise power is known to about 9 % (0.4 dB) for one seed, and
+any change of the loop moves the fixed-seed figure by that much. The
+54.14 dB of the previous sign-off lay inside that spread. With 66 uA
+copier sources (section 2.30) the same run read 53.86 dB and 7.34 nA. The
+row stays in ``signoff/pending`` until the first integrator's sampled
+noise comes down, which the settling row of section 2.30 bounds from the
+other side. MODEL_CORNERS
 
 8 Planted fault in the comparator's power-down
 ==============================================
