@@ -260,13 +260,11 @@ Each figure below names its view and its run. The views are the following.
 The runs are the following.
 
 * CI: ``signoff run signoff/modulator.toml`` as the continuous-integration
-  script called it on a clean clone of the commit that ran ``convert`` at
-  reltol 1e-4 again (design notes, section 2.27).
+  script called it on a clean clone of the commit that listed the input
+  filter's fault (design notes, sections 2.29 to 2.31).
 * make span_top and make overload: those make targets outside CI, on
   earlier commits whose input stage differs (design notes, sections 2.19
   and 2.23).
-* sim 2.27: ``signoff sim`` of ``convert`` at one corner on the same design
-  as CI, whose figures design notes section 2.27 gives.
 
 Min and Max are over tt, ss_cold and ff_hot, with the corner that gave
 them, and Typ is at tt. A row judged at tt alone shows Typ only. The limits
@@ -294,8 +292,8 @@ mean of the 256 outputs after ready less the input, in % of the 20 uA span.
      - Run
    * - Conversion error at 6 uA
      - <= 6
-     - 0.51 (tt)
-     - 0.51
+     - 0.02 (tt)
+     - 0.02
      - 4.90 (ff_hot)
      - % span
      - schematic
@@ -303,7 +301,7 @@ mean of the 256 outputs after ready less the input, in % of the 20 uA span.
    * - Conversion error at 1, 10 and 19 uA, tt
      - <= 2
      -
-     - 0.08, 0.00, 0.57
+     - 0.41, 0.49, 0.08
      -
      - % span
      - schematic
@@ -311,32 +309,32 @@ mean of the 256 outputs after ready less the input, in % of the 20 uA span.
    * - Active power at 1, 10 and 19 uA, tt
      - <= 3.2
      -
-     - 2.14, 2.17, 2.17
+     - 2.15, 2.17, 2.18
      -
      - mW
      - schematic
      - CI
    * - Active power at 6 uA (not judged)
      -
-     - 1.661 (ss_cold)
-     - 2.158
-     - 2.799 (ff_hot)
+     - 1.668 (ss_cold)
+     - 2.165
+     - 2.809 (ff_hot)
      - mW
      - schematic
-     - sim 2.27
+     - CI
    * - Offset at zero input, mean and 3 sigma of 30 samples, tt
      - -2 to 2
      -
-     - -0.18 +- 1.68
+     - -0.03 +- 1.46
      -
      - % span
      - schematic
      - CI
    * - Model less transistors at 6 uA, 256 outputs
      - -1 to 1
-     - -0.49 (ff_hot)
-     - 0.49
-     - 0.98 (ss_cold)
+     - 0.00 (tt)
+     - 0.00
+     - 0.49 (ss_cold)
      - % span
      - model
      - CI
@@ -519,8 +517,45 @@ The comparator's latch loads and the phase gate's retiming of int_reset
 pass at every corner (project rows ``latch_loads`` and
 ``reset_retiming``, schematic, CI).
 
-.. to be filled: int1_settling, 25 uA step, error after one phase (<= 0.25 %, extracted)
-.. to be filled: int1_leak, state lost a cycle, worse sign (<= 0.5 %, extracted)
+The first integrator's step and leak, on its extracted layout, give the
+figures in the following table. The step comes from the DAC's bit at the
+loop's timing, from states held near +15 and -15 uA (design notes, section
+2.30), and the leak is the worse sign of the state lost a cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 9 8 8
+
+   * - Parameter, condition
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - View
+     - Run
+   * - First integrator, 25 uA step, error after one phase (unmet)
+     - <= 0.25
+     - 0.159 (ff_hot)
+     - 0.229
+     - 0.317 (ss_cold)
+     - %
+     - extracted
+     - CI
+   * - First integrator, state lost a cycle
+     - <= 0.5
+     - 0.322 (ss_cold)
+     - 0.373
+     - 0.489 (ff_hot)
+     - %
+     - extracted
+     - CI
+
+On the schematic (``signoff sim --schematic``) the same bench reads a
+settling error of 0.185, 0.302 and 0.132 % and a leak of 0.196, 0.194 and
+0.279 % at tt, ss_cold and ff_hot. The extracted leak at ff_hot reads
+0.397 % with y's wiring capacitance halved and 0.695 % with it doubled
+(design notes, section 2.29).
 
 4.4 Model
 ---------
@@ -543,27 +578,27 @@ out the photodiode's shot noise.
      - Unit
      - View
      - Run
-   * - SNDR in 160 kHz
+   * - SNDR in 160 kHz (unmet)
      - >= 54
-     - 54.14 (ff_hot)
-     - 54.99
-     - 55.21 (ss_cold)
+     - 53.70 (ff_hot)
+     - 54.43
+     - 55.86 (ss_cold)
      - dB
      - model
      - CI
    * - SNDR goal (stretch, missed)
      - >= 60
-     - 54.14 (ff_hot)
-     - 54.99
-     - 55.21 (ss_cold)
+     - 53.70 (ff_hot)
+     - 54.43
+     - 55.86 (ss_cold)
      - dB
      - model
      - CI
    * - SNDR without noise (not judged)
      -
-     - 64.98 (ff_hot)
-     - 66.36
-     - 67.73 (ss_cold)
+     - 65.52 (tt)
+     - 65.52
+     - 66.69 (ss_cold)
      - dB
      - model
      - CI
@@ -648,21 +683,21 @@ summing node are positive when sourced.
      - 9.592 / -1.065
      - 13.376 / -1.485
    * - offset1 / offset2 (nA)
-     - -29.1 / 5.2
-     - 12.3 / 6.5
-     - -17.4 / 9.3
+     - -21.2 / 3.9
+     - 3.7 / 6.9
+     - -2.5 / 8.8
    * - leak1 / leak2, a cycle (%), fit uncertain by about 0.4 %
-     - 0.15 / -0.06
-     - -0.66 / -0.06
-     - 0.11 / 0.00
+     - 0.61 / -0.18
+     - 0.03 / -0.01
+     - 0.38 / 0.02
    * - settling1 / settling2 (%)
      - 0.0049 / 0.0008
      - 0.0053 / 0.0020
      - 0.0036 / 0.0003
    * - copy_gain; copy_offset (nA)
-     - 0.1624; 635
-     - 0.1812; 1709
-     - 0.1572; 144
+     - 0.1617; 635
+     - 0.1796; 1709
+     - 0.1568; 144
    * - Comparator threshold after a 0 / after a 1 (nA)
      - 275 / -209
      - 147 / -275
@@ -670,7 +705,7 @@ summing node are positive when sourced.
    * - Noise a sample, x1, phi1 / phi2 (nA)
      - 38.5 / 30.5
      - 34.2 / 27.3
-     - 42.5 / 33.7
+     - 42.6 / 33.7
    * - Noise a sample, x0.5, phi1 / phi2 (nA)
      - 31.7 / 22.3
      - 28.4 / 19.7
@@ -696,8 +731,8 @@ footnote.
    Output spectrum of the model at ff_hot, the corner of the lowest SNDR
    (model, blocks characterised at ff_hot with the first integrator
    extracted; ``signoff sim signoff/modulator.toml model --corner ff_hot``,
-   drawn by ``doc/plots/spectrum.py``). That run read 54.14 dB with the
-   copiers' noise and 64.98 dB without, the figures of CI. The tone reads
+   drawn by ``doc/plots/spectrum.py``). That run read 53.70 dB with the
+   copiers' noise and 65.58 dB without, the figures of CI. The tone reads
    -7.57 dBFS because the DAC's range at ff_hot is 29.72 uA instead of
    25 uA.
 
@@ -784,10 +819,10 @@ rows.
 * Reference gain under mismatch (``reference_mismatch``): 3 sigma moves
   the 6 uA reading by 1.35 % of span, which would take ff_hot past 6 %
   (section 4.1).
-* Sign-off time (``signoff_time``): 77 minutes on eight cores against an
-  aim of 50, and 495 CPU-minutes of analysis against 250 (design notes,
+* Sign-off time (``signoff_time``): 84 minutes on eight cores against an
+  aim of 50, and 460 CPU-minutes of analysis against 250 (design notes,
   section 3).
-* Model SNDR goal and input noise (stretch rows): 54.1 to 55.2 dB against
+* Model SNDR goal and input noise (stretch rows): 53.7 to 55.9 dB against
   60 dB, and 6.0 to 7.1 nA against 3 nA. The first integrator's own
   devices set the noise.
 

@@ -542,6 +542,15 @@ so the row's criterion has to be restated for real loads before the bench
 is rebuilt. Until then ``decision_real_loads`` stays in
 ``signoff/pending`` and ``decision`` keeps its stand-in loads.
 
+Section 2.30 gives that criterion. A copier holds the current at the
+instant its switch opens, so the DAC's output into the real loads is judged
+by the current that copier a samples at the end of phi1, which
+``int1_step`` now reads after a step of the DAC's bit from a latch. There
+the DAC's output moved by 0.5 nA over a stretched phase in the diagnostic
+run of that section (schematic, ss_cold), 0.002 %
+of the step, so ``decision_real_loads`` has left the list, and
+``decision`` keeps its stand-in loads for the comparator's own timing.
+
 2.21 The offset bench's bit from a comparator latch
 ---------------------------------------------------
 
@@ -1489,8 +1498,9 @@ stage's draw I, so the ones fraction is (I - L)/(H - L), and the decoded
 input is 25 uA times it less 2.5 uA. With I at 6 uA, the levels' draws
 move the 6 uA reading by 1.35 % of span at 3 sigma (sigma 0.45 %, -0.69 to
 1.02 % over the samples). Added to the reading of each corner without
-mismatch (0.51, 3.89 and 4.90 % in the last sign-off), that takes ff_hot
-to 6.25 %, past the conversion row's 6 %. With the input stage's own
+mismatch (0.02, 4.38 and 4.90 % in the sign-off run of ``.ci/run`` on
+the design of section 2.29), that takes ff_hot to 6.25 %, past the
+conversion row's 6 %. With the input stage's own
 draws as well, 3 sigma is 2.28 %. The conversion row is judged without
 mismatch, so this is a statement of the datasheet and not a row.
 
@@ -2041,6 +2051,63 @@ not robust (section 2.27); the longer ``offset`` and ``int1_step`` decks
 read the input stage after it has settled (section 2.26). The planted
 faults run after the rows, so their 11 minutes add to the wall time
 whatever the number of cores.
+
+The sign-off run of ``.ci/run`` on the design of sections 2.29 to 2.31
+(clean clone, empty HOME, eight cores, with runs of another job on two to
+eight cores in its second half) took 84 minutes: 2.5 minutes for the
+build, the tests and ``signoff/integrator1.toml``, and 81 for the
+modulator. Its runs printed the analysis times below (``bench/run_times.py``
+on the run folders), 460 CPU-minutes in all against the aim of 250, with
+the longest run, ``int1_step`` at ss_cold, at 34.4 minutes against 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Bench
+     - tt (s)
+     - ss_cold (s)
+     - ff_hot (s)
+     - share
+   * - convert (six runs)
+     - 1718, and 1615, 1692, 2049 at 1, 10, 19 uA
+     - 1744
+     - 1629
+     - 38 %
+   * - int1_step
+     - 1987
+     - 2062
+     - 1988
+     - 22 %
+   * - offset, 30 samples
+     - 5320 in all
+     - -
+     - -
+     - 19 %
+   * - startup
+     - 434
+     - 445
+     - 426
+     - 5 %
+   * - model, and the fault input_filter_bypass
+     - 316, 266
+     - 330, 286
+     - 304, 263
+     - 6 %
+   * - comparator_reset, decision, input_loop
+     - 67, 178, 191
+     - 276, 190, 197
+     - 81, 137, 186
+     - 5 %
+   * - the others
+     - under 100 each
+     - under 100 each
+     - under 100 each
+     - 5 %
+
+``int1_step`` grew from about 1 100 to 2 000 s a corner with the settling
+runs of section 2.30, whose three runs a state each share 26 cycles of
+history.
 
 4 Crossings
 ===========
@@ -2716,7 +2783,12 @@ any change of the loop moves the fixed-seed figure by that much. The
 copier sources (section 2.30) the same run read 53.86 dB and 7.34 nA. The
 row stays in ``signoff/pending`` until the first integrator's sampled
 noise comes down, which the settling row of section 2.30 bounds from the
-other side. MODEL_CORNERS
+other side.
+
+The sign-off run of ``.ci/run`` on this design read 54.43, 55.86 and
+53.70 dB at tt, ss_cold and ff_hot (65.52, 66.69 and 65.58 dB without
+noise, 6.55, 5.98 and 7.12 nA of input noise), and the agreement at 6 uA
+0.00, +0.49 and 0.00 % of span.
 
 8 Planted fault in the comparator's power-down
 ==============================================

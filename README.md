@@ -75,8 +75,8 @@ simulates it extracted from its layout. The other blocks are simulated on
 their schematics with estimated wire loads. The table gives each row's
 figures, the view of the block that the row names, and the run that made
 them. "CI" is `signoff run signoff/modulator.toml` as `.ci/run` called it on
-a clean clone of the commit that ran `convert` at reltol 1e-4 again (design
-notes, section 2.27); "make" is the named make target outside CI on the
+a clean clone of the commit that listed the input filter's fault (design
+notes, sections 2.29 to 2.31); "make" is the named make target outside CI on the
 netlists that the row gives, on earlier commits whose input stage differs
 (design notes, sections 2.19 and 2.23). A dash is a corner at which the row
 is not judged. "schematic" in the View column means that the row's own
@@ -94,17 +94,17 @@ The limits are the specification's, except in the rows marked "project".
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |-----|-------|----|---------|--------|------|-----|
-| int1_settling, error after one phase | <= 0.25 % | 0.0092 | 0.0095 | 0.0046 | extracted | CI |
-| int1_leak, state lost a cycle (worse sign) | <= 0.5 % | 0.068 | 0.128 | 0.246 | extracted | CI |
+| int1_settling, 25 uA DAC step, error after one phase | <= 0.25 % | 0.229 | 0.317 unmet | 0.159 | extracted | CI |
+| int1_leak, state lost a cycle (worse sign) | <= 0.5 % | 0.373 | 0.322 | 0.489 | extracted | CI |
 | int1_stability, overshoot | <= 10 % | 0 | 0 | 0 | extracted | CI |
 | int2_stability, overshoot | <= 10 % | 0.15 | 0 | 0.31 | schematic | CI |
 | input_stability, overshoot (0 and 19 uA) | <= 10 % | 3.06 | 1.74 | 5.52 | schematic | CI |
 | bias_startup, error 1.5 us after release | <= 1 % | 0.185 | 0.621 | 0.039 | schematic | CI |
 | ready_time | <= 2.4 us | 2.39308 | 2.39311 | 2.39307 | schematic | CI |
-| conversion at 6 uA | <= 6 % of span | 0.51 | 3.89 | 4.90 | schematic | CI |
-| conversion_typical at 1, 10, 19 uA | <= 2 % of span | 0.08, 0.00, 0.57 | - | - | schematic | CI |
-| active_power at 1, 10, 19 uA | <= 3.2 mW | 2.14, 2.17, 2.17 | - | - | schematic | CI |
-| offset, 3 sigma of 30 samples | -2 to 2 % of span | -0.18 +- 1.68 | - | - | schematic | CI |
+| conversion at 6 uA | <= 6 % of span | 0.02 | 4.38 | 4.90 | schematic | CI |
+| conversion_typical at 1, 10, 19 uA | <= 2 % of span | 0.41, 0.49, 0.08 | - | - | schematic | CI |
+| active_power at 1, 10, 19 uA | <= 3.2 mW | 2.15, 2.17, 2.18 | - | - | schematic | CI |
+| offset, 3 sigma of 30 samples | -2 to 2 % of span | -0.03 +- 1.46 | - | - | schematic | CI |
 | decision_in_loop, worst (project) | <= 1.1 ns | 0.691 | 0.757 | 0.644 | schematic | CI |
 | powerdown_current, sequencer as routed kit cells | <= 2 uA | 0.0080 | 0.00088 | 0.391 | schematic | CI |
 | startup_any_state, error 1.5 us after the supply (project) | <= 1 % | 0.184 | 0.611 | 0.039 | schematic | CI |
@@ -124,15 +124,19 @@ The limits are the specification's, except in the rows marked "project".
 | shifter_static_current (project) | <= 100 nA | 2.2 | 1.4 | 31.5 | schematic | CI |
 | span_top, ones at 20 uA (project, outside CI) | <= 0.95 | 0.895 | 1.000 unmet | 0.770 | schematic | make span_top |
 | overload_recovery, 32 cycles (project, outside CI) | <= 1 % of span | 0.977 | 0.977 | 0.977 | schematic | make overload |
-| model_sndr, -6 dBFS, 16384 samples | >= 54 dB | 54.99 | 55.21 | 54.14 | model | CI |
-| model_sndr_goal (stretch) | >= 60 dB | 54.99 | 55.21 | 54.14 | model | CI |
+| model_sndr, -6 dBFS, 16384 samples | >= 54 dB | 54.43 | 55.86 | 53.70 unmet | model | CI |
+| model_sndr_goal (stretch) | >= 60 dB | 54.43 | 55.86 | 53.70 | model | CI |
 | input_noise, estimate from .noise (stretch) | <= 3 nA | 6.54 | 5.98 | 7.12 | model | CI |
-| agreement at 6 uA, model less transistors | -1 to 1 % of span | 0.49 | 0.98 | -0.49 | model | CI |
+| agreement at 6 uA, model less transistors | -1 to 1 % of span | 0.00 | 0.49 | 0.00 | model | CI |
 
-The first integrator's leak is judged on its extracted layout, where y's
-parasitic capacitance and the wider memory switches set it (design notes,
-section 2.18); on its schematic the same bench reads -0.75 % at tt, a gain
-above one, and that figure is not judged. The span above the DAC's top level at ss_cold (near
+The first integrator's rows are judged on its extracted layout. Its
+dummies turn on after their switches open, at half the switch's width, and
+on its schematic the same bench reads a leak of 0.196, 0.194 and 0.279 %
+and a settling error of 0.185, 0.302 and 0.132 % at tt, ss_cold and ff_hot
+(`signoff sim --schematic`, design notes, sections 2.29 and 2.30). The
+settling row's step comes from the DAC at the loop's timing, and the step
+that leaves a copier near its lowest current misses 0.25 % at ss_cold on
+both views. The span above the DAC's top level at ss_cold (near
 19.2 uA) is judged by the project row `span_top`, which runs outside CI
 (`make span_top`) and stands in `signoff/pending` by analysis (design
 notes, section 2.19).
@@ -176,8 +180,9 @@ Any bench runs alone at one corner, for example `make int1_step CORNER=ss_cold`.
 real-number model (about 6 minutes of one core), and `make model_corners`
 does so at the three corners.
 `make layout` draws the first integrator into build/layout/integrator1.gds
-(its picture is doc/integrator1_layout.png). Four recorded runs stay
-outside CI: `make crossings` runs the block benches at the crossing
+(its picture is doc/integrator1_layout.png). Five recorded runs stay
+outside CI: `make dac_mismatch` runs the DAC's levels in 30 mismatch
+samples (design notes, section 2.31), `make crossings` runs the block benches at the crossing
 corners, `make overload` the recovery from a 30 uA overload at the three
 corners, `make span_top` the whole circuit at 20 uA at the three corners,
 and `make comparator_threshold` the comparator's threshold and hysteresis
