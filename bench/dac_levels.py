@@ -18,15 +18,12 @@ import sys
 import numpy as np
 
 import spice
+from characterise import window_mean
 
 FIRST = 3                           # first sampled cycle after reset
 LEAST_CYCLES = 2                    # cycles of each bit that a level needs
 COLUMNS = ("in1", "dac1", "dac2", "ref", "bit")
 SOLVER_LINE = ".option noopiter"
-
-
-def window_mean(time, wave, start, stop, points=200):
-    return float(np.interp(np.linspace(start, stop, points), time, wave).mean())
 
 
 def cycle_currents(data, timing, vdd):
