@@ -1504,13 +1504,21 @@ conversion row's 6 %. With the input stage's own
 draws as well, 3 sigma is 2.28 %. The conversion row is judged without
 mismatch, so this is a statement of the datasheet and not a row.
 
-A trial on a copy of the design, with the beta-multiplier's pair four
-times larger (``xna`` 400/1 um, ``xnb`` 3200/1 um) and every bias sink
-8/4 um, read the reference's sigma at 0.99 % and 3 sigma of the reading
-at 0.96 % (ff_hot 5.86 %). The larger core needs a stronger start-up kick
-for its 3600 um2 of gate, and that change has not yet been through the
-sign-off, so the design keeps its present core and the item stays in
-``signoff/pending``.
+A trial on a copy of the design (before the dummies of section 2.29), with
+the beta-multiplier's pair four times larger (``xna`` 400/1 um, ``xnb``
+3200/1 um, ``xrc`` 796 um long for 10.000 uA at tt) and every bias sink
+8/4 um, read the span's sigma at 1.03 % and the reference's at 0.99 %, and
+3 sigma of the reading at 0.96 % (ff_hot 5.86 %; 2.14 % with the input
+stage's draws). The larger core started too slowly (3.6 % off at 1.5 us at
+ss_cold), so its kick was made to hold until the core is near 60 % of its
+current (``xpsn`` 4/8 um, ``xpkk`` 4/4 um, ``xpkg`` 4/1 um). On that copy
+``signoff sim`` read startup_any_state 0.693 % at ss_cold, ``convert`` at
+6 uA 95 and 77 ones at ss_cold and ff_hot as before (bias error 0.706 and
+0.047 %, agreement 0.98 and 0 %), the reference 10.000, 8.542 and
+11.807 uA, and the model's SNDR 54.88, 55.53 and 54.08 dB. ``convert`` at
+tt and the other block benches were not run on it, and it has not been
+through the sign-off with the present first integrator, so the design keeps
+its present core and the item stays in ``signoff/pending``.
 
 3 Run time of each bench
 ========================
