@@ -1367,6 +1367,11 @@ that the three runs of each state share: normal, phi2 stretched by 93.6 ns
 stretched (the settled reference). The leak runs also take their bit from
 the latch now. The bench runs ten transient analyses a corner, about
 2 000 s of analysis at tt with other runs on the machine.
+A first form of the deck chose between the normal and the one-shot
+clocks with a B-source conditioned on time. It took 221 s of analysis
+for the first 200 ns, with 27 Newton iterations a time point, against
+22 s with plain pulse sources. The one-shot now sits in series with
+the normal train and a second train that cancels it from tk on.
 
 The step from the up state takes copier a about 15 plus 25 uA below its
 bias at tt, by the bench's design, within the 45 uA that the plan allows

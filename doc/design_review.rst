@@ -381,8 +381,13 @@ that it guards.
    * - G4
      - The reference's gain under mismatch is judged nowhere.
      - Medium
-     - G4_FIX
-     - G4_COVER
+     - ``make dac_mismatch`` runs the DAC's levels in 30 mismatch samples
+       at tt: 3 sigma moves the 6 uA reading by 1.35 % of span, which
+       would take ff_hot to 6.25 %. An enlarged core pair and 8/4 um bias
+       sinks read 0.96 % in a trial that has not been through the
+       sign-off (design notes, section 2.31).
+     - ``make dac_mismatch`` (outside CI); ``reference_mismatch`` in
+       ``signoff/pending``.
    * - G5
      - The photodiode sits at 0.8 to 1 V of reverse bias (about 5 pF), and
        ``input_stability`` kept little margin at ff_hot.
