@@ -9,10 +9,10 @@
 xpa    vbc  vbp  vdda vdda sg13_hv_pmos w=4u   l=4u
 xpb    vbp  vbp  vdda vdda sg13_hv_pmos w=4u   l=4u
 xnd    vbc  vbc  vbn  vss  sg13_hv_nmos w=20u  l=1u    ; level shift for the cascode gate
-xna    vbn  vbn  vss  vss  sg13_hv_nmos w=100u l=1u    ; 0.05 uA/sq, weak inversion
+xna    vbn  vbn  vss  vss  sg13_hv_nmos w=400u l=1u    ; 0.0125 uA/sq, area for 0.37 mV of pair spread
 xnbc   vbp  vbc  nbd  vss  sg13_hv_nmos w=20u  l=1u    ; copies vbn onto nbd
-xnb    nbd  vbn  core vss  sg13_hv_nmos w=800u l=1u    ; K = 8
-xrc    core vss  vss  rsil w=0.5u l=803u               ; sets I, its tempco cancels the PTAT slope
+xnb    nbd  vbn  core vss  sg13_hv_nmos w=3200u l=1u   ; K = 8
+xrc    core vss  vss  rsil w=0.5u l=796u               ; sets I, its tempco cancels the PTAT slope
 cw_vbn vbn  vss  30f                                   ; est. wire
 cw_vbp vbp  vss  30f                                   ; est. wire
 
@@ -21,11 +21,13 @@ cw_vbp vbp  vss  30f                                   ; est. wire
 *------------------------------------------------------------------------------
 * The leaker pulls sense low whatever state the core is in, so the kick
 * fires after a supply ramp or dip with pd low as well as after power-down.
-* Once the core runs, xpsn outruns the leaker three times and the kick stops.
-xpsn   sense vbp  vdda vdda sg13_hv_pmos w=4u   l=4u   ; 5 uA up, 4.3 uA at ss_cold
+* Once the core runs, xpsn outruns the leaker at least 1.6 times and the
+* kick stops. The kick holds until the core is near 60 % of its current and
+* is sized for the core's 3600 um2 of gate, which it must charge in 0.5 us.
+xpsn   sense vbp  vdda vdda sg13_hv_pmos w=4u   l=8u   ; 2.5 uA up when saturated, 2.1 at ss_cold
 xnlk   sense pd_b vss  vss  sg13_hv_nmos w=0.45u l=100u ; 1.3 to 1.6 uA down, off in power-down
-xpkk   kick  sense vdda vdda sg13_hv_pmos w=1u   l=4u
-xpkg   vbc   pd_a kick vdda sg13_hv_pmos w=1u   l=1u
+xpkk   kick  sense vdda vdda sg13_hv_pmos w=4u   l=4u
+xpkg   vbc   pd_a kick vdda sg13_hv_pmos w=4u   l=1u
 
 *------------------------------------------------------------------------------
 * Cascode gate, 5 uA
@@ -40,7 +42,7 @@ xrcg   cgs  vss  vss  rppd w=0.5u l=270u                ; 0.7 V, leaves 0.4 V on
 xpm1   vgm  vbp  vdda vdda sg13_hv_pmos w=4u   l=4u
 xpm2   vgm  vbp  vdda vdda sg13_hv_pmos w=4u   l=4u
 xnmc   vgm  vcas mm   vss  sg13_hv_nmos w=2u   l=1u
-xnmb   mm   vgm  msrc vss  sg13_hv_nmos w=4u   l=2u
+xnmb   mm   vgm  msrc vss  sg13_hv_nmos w=8u   l=4u    ; 8/4 in every sink, for matching
 xrmb   msrc vss  vss  rppd w=0.5u l=58u                 ; 30 k, 0.3 V
 cw_vgm vgm  vss  50f                                   ; est. wire
 
@@ -48,23 +50,23 @@ cw_vgm vgm  vss  50f                                   ; est. wire
 * Output sinks, 10 uA each
 *------------------------------------------------------------------------------
 xnic   ib_in  vcas min  vss sg13_hv_nmos w=2u l=1u
-xnib   min    vgm  sin  vss sg13_hv_nmos w=4u l=2u
+xnib   min    vgm  sin  vss sg13_hv_nmos w=8u l=4u
 xrib   sin    vss  vss  rppd w=0.5u l=58u
 
 xn1c   ib_i1  vcas m1   vss sg13_hv_nmos w=2u l=1u
-xn1b   m1     vgm  s1   vss sg13_hv_nmos w=4u l=2u
+xn1b   m1     vgm  s1   vss sg13_hv_nmos w=8u l=4u
 xr1b   s1     vss  vss  rppd w=0.5u l=58u
 
 xn2c   ib_i2  vcas m2   vss sg13_hv_nmos w=2u l=1u
-xn2b   m2     vgm  s2   vss sg13_hv_nmos w=4u l=2u
+xn2b   m2     vgm  s2   vss sg13_hv_nmos w=8u l=4u
 xr2b   s2     vss  vss  rppd w=0.5u l=58u
 
 xndc   ib_dac vcas mdac    vss sg13_hv_nmos w=2u l=1u
-xndb   mdac   vgm  dac_src vss sg13_hv_nmos w=4u l=2u
+xndb   mdac   vgm  dac_src vss sg13_hv_nmos w=8u l=4u
 xrdb   dac_src vss vss     rppd w=0.5u l=58u
 
 xncc   ib_cmp vcas mcmp vss sg13_hv_nmos w=2u l=1u
-xncb   mcmp   vgm  scmp vss sg13_hv_nmos w=4u l=2u
+xncb   mcmp   vgm  scmp vss sg13_hv_nmos w=8u l=4u
 xrcb   scmp   vss  vss  rppd w=0.5u l=58u
 
 cw_in  ib_in  vss  50f                                 ; est. wire

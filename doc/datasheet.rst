@@ -344,12 +344,13 @@ follow the reference current (section 4.2). One output in 256 is 0.49 % of
 span, so the agreement row resolves no finer than that.
 
 The conversion rows run without mismatch. Over 30 fixed-seed mismatch
-samples at tt (``make dac_mismatch``, bias and DAC on their schematics) the
-DAC's span into the first integrator has a sigma of 1.49 % and the
-reference 1.46 %, which moves the 6 uA reading by 1.35 % of span at
-3 sigma (sigma 0.45 %). Added to the readings above, that would take
-ff_hot to 6.25 % against the 6 % limit. With the input stage's own draws
-as well, 3 sigma is 2.28 % (design notes, section 2.31).
+samples at tt (``make dac_mismatch``, bias, DAC and input stage on their
+schematics) the DAC's span into the first integrator has a sigma of 0.97 %
+and the reference 0.99 %, which moves the 6 uA reading by 0.87 % of span
+at 3 sigma (sigma 0.29 %). Added to the readings above, that takes ff_hot
+to 5.77 % against the 6 % limit. With the input stage's own draws as well,
+3 sigma is 2.08 %, and ff_hot would reach about 7.0 % (design notes,
+section 2.31).
 
 4.2 Wake-up, power-down and reference
 -------------------------------------
@@ -816,9 +817,9 @@ rows.
   first integrator's sampled noise, 7.1 nA input-referred, sets about
   53.6 dB with the quantisation noise, and one record's figure moves by
   about 0.4 dB with the loop (design notes, section 7.8).
-* Reference gain under mismatch (``reference_mismatch``): 3 sigma moves
-  the 6 uA reading by 1.35 % of span, which would take ff_hot past 6 %
-  (section 4.1).
+* Conversion under mismatch (``conversion_mismatch``): with the input
+  stage's own draws, 3 sigma moves the 6 uA reading by 2.08 % of span,
+  which would take ff_hot to about 7.0 % (section 4.1).
 * Sign-off time (``signoff_time``): 84 minutes on eight cores against an
   aim of 50, and 460 CPU-minutes of analysis against 250 (design notes,
   section 3).

@@ -1509,21 +1509,69 @@ conversion row's 6 %. With the input stage's own
 draws as well, 3 sigma is 2.28 %. The conversion row is judged without
 mismatch, so this is a statement of the datasheet and not a row.
 
-A trial on a copy of the design (before the dummies of section 2.29), with
-the beta-multiplier's pair four times larger (``xna`` 400/1 um, ``xnb``
-3200/1 um, ``xrc`` 796 um long for 10.000 uA at tt) and every bias sink
-8/4 um, read the span's sigma at 1.03 % and the reference's at 0.99 %, and
-3 sigma of the reading at 0.96 % (ff_hot 5.86 %; 2.14 % with the input
-stage's draws). The larger core started too slowly (3.6 % off at 1.5 us at
-ss_cold), so its kick was made to hold until the core is near 60 % of its
-current (``xpsn`` 4/8 um, ``xpkk`` 4/4 um, ``xpkg`` 4/1 um). On that copy
-``signoff sim`` read startup_any_state 0.693 % at ss_cold, ``convert`` at
-6 uA 95 and 77 ones at ss_cold and ff_hot as before (bias error 0.706 and
-0.047 %, agreement 0.98 and 0 %), the reference 10.000, 8.542 and
-11.807 uA, and the model's SNDR 54.88, 55.53 and 54.08 dB. ``convert`` at
-tt and the other block benches were not run on it, and it has not been
-through the sign-off with the present first integrator, so the design keeps
-its present core and the item stays in ``signoff/pending``.
+The reference's core pair is now four times larger (``xna`` 400/1 um,
+``xnb`` 3200/1 um, ``xrc`` 796 um long for 10.000 uA at tt) and every bias
+sink 8/4 um. The larger core started too slowly (3.6 % off at 1.5 us at
+ss_cold on a first trial), so its kick holds until the core is near 60 %
+of its current (``xpsn`` 4/8 um, ``xpkk`` 4/4 um, ``xpkg`` 4/1 um). A
+trial on a copy of the design before the dummies of section 2.29 read
+startup_any_state 0.693 % at ss_cold, ``convert`` at 6 uA 95 and 77 ones
+at ss_cold and ff_hot as before (bias error 0.706 and 0.047 %), and the
+model's SNDR 54.88, 55.53 and 54.08 dB (``signoff sim``, first integrator
+extracted).
+
+``make dac_mismatch`` on the design with the larger core and the present
+first integrator read the figures below (30 samples at tt, the same
+views as above).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Quantity
+     - mean
+     - sigma, %
+     - min
+     - max
+   * - DAC into x1, high (uA)
+     - 22.526
+     - 0.96
+     - 22.018
+     - 22.946
+   * - DAC into x1, low (uA)
+     - -2.496
+     - 1.22
+     - -2.563
+     - -2.435
+   * - DAC into x1, span (uA)
+     - 25.022
+     - 0.97
+     - 24.453
+     - 25.509
+   * - DAC into x0.5, span (uA)
+     - 12.511
+     - 1.04
+     - 12.218
+     - 12.773
+   * - Reference (uA)
+     - 10.011
+     - 0.99
+     - 9.768
+     - 10.199
+   * - Input stage's output at 6 uA (uA)
+     - 5.978
+     - 2.09
+     - 5.682
+     - 6.203
+
+The levels' draws now move the 6 uA reading by 0.87 % of span at 3 sigma
+(sigma 0.29 %), which takes ff_hot's 4.90 % to 5.77 %, inside the
+conversion row's 6 %. The reference's item therefore leaves
+``signoff/pending``. With the input stage's own draws the reading's
+3 sigma is still 2.08 %, and ff_hot would reach about 7.0 %. The input
+mirror's output devices (4/1 um, sized with its filter for the input tone
+in section 7.5) set that share, and it stands in ``signoff/pending`` as
+``conversion_mismatch``.
 
 3 Run time of each bench
 ========================

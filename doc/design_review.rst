@@ -382,11 +382,12 @@ that it guards.
      - The reference's gain under mismatch is judged nowhere.
      - Medium
      - ``make dac_mismatch`` runs the DAC's levels in 30 mismatch samples
-       at tt: 3 sigma moves the 6 uA reading by 1.35 % of span, which
-       would take ff_hot to 6.25 %. An enlarged core pair and 8/4 um bias
-       sinks read 0.96 % in a trial that has not been through the
-       sign-off (design notes, section 2.31).
-     - ``make dac_mismatch`` (outside CI); ``reference_mismatch`` in
+       at tt. With the first core, 3 sigma moved the 6 uA reading by
+       1.35 % of span, which would take ff_hot to 6.25 %. The core pair is
+       now four times larger and every bias sink 8/4 um: 0.87 %, ff_hot
+       5.77 %. The input stage's own draws still take 3 sigma to 2.08 %
+       (design notes, section 2.31).
+     - ``make dac_mismatch`` (outside CI); ``conversion_mismatch`` in
        ``signoff/pending``.
    * - G5
      - The photodiode sits at 0.8 to 1 V of reverse bias (about 5 pF), and
