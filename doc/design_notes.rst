@@ -1209,6 +1209,16 @@ points, and read the figures below.
      - 2.1718
      - 0.6911
 
+chgtol 1e-13, which in the cuts of section 2.24 had removed 44 % of the
+accepted points, was tried again on the present photodiode model (the
+junction's capacitance linear, the shunt in place) and the design with the
+enlarged reference of section 2.31 (``signoff sim`` of ``convert`` at the
+three corners and its points at tt, two runs at a time). Four of the six
+runs stopped with "timestep too small": at tt and 6 uA at 2.32 us with no
+element named, and at ss_cold at 6.13 us, at ff_hot at 7.59 us and at tt
+and 10 uA at 6.03 us with the photodiode's diode named. The other two were
+stopped by hand. ``convert`` keeps the default chgtol.
+
 2.28 The input loop's damping
 -----------------------------
 
