@@ -2,11 +2,11 @@
 #==============================================================================
 # int1_step.py  Settling and leak of the first integrator
 #==============================================================================
-"""Reads the runs that bench/int1_step.sp writes into $SIGNOFF_DIR, each
-holding the current of the first integrator's output copy. The copy mirrors
-copier b's memory gate with its drain at x2, which the second integrator holds
-steady in reset, so it reads copier b's own current scaled by c1. Copier a
-samples in phi1 and copier b in phi2.
+"""Reads the runs that bench/int1_step_runs.py writes into $SIGNOFF_DIR,
+each holding the current of the first integrator's output copy. The copy
+mirrors copier b's memory gate with its drain at x2, which the second
+integrator holds steady in reset, so it reads copier b's own current scaled
+by c1. Copier a samples in phi1 and copier b in phi2.
 
 settle_pct: the DAC's bit, from a comparator latch at the loop's timing,
 steps copier a by 25 uA from a held state near +15 uA ("up") and one near

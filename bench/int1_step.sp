@@ -1,15 +1,10 @@
 * int1_step: first integrator, settling of a 25 uA DAC step and leak of a held state
 .param tper=48.83n tph=23.4n tgap=1n tfirst=10n
-.param kstep=26 tk=1 stretch1=0 stretch2=0
+.param tk=1 stretch1=0 stretch2=0
 .param ilight=22.5u ifirst=22.5u
 .param pat0=-5u pat1=5u tpat=1 ppat=1
-.param cycles=68
-.csparam tper={tper}
-.csparam tph={tph}
-.csparam tgap={tgap}
-.csparam tfirst={tfirst}
-.csparam kstep={kstep}
-.csparam tstop={tfirst+cycles*tper}
+
+* runs and their control blocks: bench/int1_step_runs.py
 
 * solver: KLU, as in convert. With Sparse 1.3 this bench took about an hour
 * at ss_cold, mostly factoring; KLU reads the same figures within 0.015 %
@@ -68,136 +63,4 @@ xcmp  vdda 0 p2 hold pd_a out2 cbit cbit_b ib_cmp comparator
 xcmpd vdda 0 p2 rst_a pd_a cdrv bit bit_b ib_drv comparator
 vref  ib_dac ib_dacm 0
 xdac  vdda 0 pd_a bit bit_b sum1 sum2 dump ib_dacm dac
-
-.control
-echo "$&tper $&tph $&tgap $&tfirst $&kstep" > int1_step_timing.txt
-echo "93.6e-9" > int1_step_stretch.txt
-let stretch = 93.6e-9
-let tk = tfirst + kstep * tper
-let tstepwin = tk - tper + 5e-9
-let tend0 = tk + tper
-let tend2 = tend0 + stretch
-let tend1 = tend2 + stretch
-let tplus = tfirst + 3 * tper + 5e-9
-let tzero = tfirst + 2 * tper + 5e-9
-let palt = 2 * tper
-set tk = "$&tk"
-set tstepwin = "$&tstepwin"
-set tend0 = "$&tend0"
-set tend2 = "$&tend2"
-set tend1 = "$&tend1"
-set tplus = "$&tplus"
-set tzero = "$&tzero"
-set palt = "$&palt"
-set stretch = "$&stretch"
-
-* reference current, which sets the DAC's levels
-* The DAC sinks 22.5 and -2.5 times the reference over 10 uA for a one and
-* a zero, so a light of 2.25 times the reference holds the state under ones.
-save i(vref)
-tran 0.5n 200n
-meas tran iref avg i(vref) from=100n to=200n
-let light = abs(iref)
-let lighthold = 2.25 * light
-let firstup = 2.72 * light
-let firstdown = 1.78 * light
-let firstplus = 1.875 * light
-let firstzero = 1.625 * light
-let firstminus = 0.125 * light
-* kept as strings, since each run starts a plot of its own
-set light = "$&light"
-set lighthold = "$&lighthold"
-set firstup = "$&firstup"
-set firstdown = "$&firstdown"
-set firstplus = "$&firstplus"
-set firstzero = "$&firstzero"
-set firstminus = "$&firstminus"
-rusage all
-
-* 25 uA step from held states near +15 and -15 uA
-* Ones hold the state, and the first sampled cycle's excursion of the light,
-* with the input stage settling after it, sets its level. A zero in cycle
-* kstep steps copier a by 2.5 times the reference, with the latch's timing.
-* Each state runs with normal phases, with phi2 of that cycle stretched
-* (copier b settles, so the copy shows copier a's error) and with both
-* stretched (the settled reference).
-alterparam ilight = $lighthold
-alterparam pat0 = 5u
-alterparam pat1 = -5u
-alterparam tpat = $tstepwin
-alterparam ppat = 1
-alterparam tk = $tk
-
-alterparam ifirst = $firstup
-reset
-save i(vout1)
-tran 0.5n $tend0
-wrdata int1_step_up_normal.txt i(vout1)
-rusage all
-alterparam stretch2 = $stretch
-reset
-save i(vout1)
-tran 0.5n $tend2
-wrdata int1_step_up_long2.txt i(vout1)
-rusage all
-alterparam stretch1 = $stretch
-reset
-save i(vout1)
-tran 0.5n $tend1
-wrdata int1_step_up_long.txt i(vout1)
-rusage all
-
-alterparam ifirst = $firstdown
-alterparam stretch1 = 0
-alterparam stretch2 = 0
-reset
-save i(vout1)
-tran 0.5n $tend0
-wrdata int1_step_down_normal.txt i(vout1)
-rusage all
-alterparam stretch2 = $stretch
-reset
-save i(vout1)
-tran 0.5n $tend2
-wrdata int1_step_down_long2.txt i(vout1)
-rusage all
-alterparam stretch1 = $stretch
-reset
-save i(vout1)
-tran 0.5n $tend1
-wrdata int1_step_down_long.txt i(vout1)
-rusage all
-
-* held states near +15, 0 and -15 uA under a DAC pattern that cancels the input
-* The light equals the reference, which ones and zeros in turn cancel. The
-* first sampled cycle sets the state, and the pattern then moves it by
-* +-12.5 uA about that level.
-alterparam stretch1 = 0
-alterparam stretch2 = 0
-alterparam tk = 1
-alterparam ilight = $light
-alterparam pat0 = -5u
-alterparam pat1 = 5u
-alterparam ppat = $palt
-alterparam ifirst = $firstplus
-alterparam tpat = $tplus
-reset
-save i(vout1)
-tran 0.5n $&tstop
-wrdata int1_step_plus.txt i(vout1)
-rusage all
-alterparam ifirst = $firstzero
-alterparam tpat = $tzero
-reset
-save i(vout1)
-tran 0.5n $&tstop
-wrdata int1_step_zero.txt i(vout1)
-rusage all
-alterparam ifirst = $firstminus
-reset
-save i(vout1)
-tran 0.5n $&tstop
-wrdata int1_step_minus.txt i(vout1)
-rusage all
-.endc
 .end
