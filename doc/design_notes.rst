@@ -1445,6 +1445,114 @@ gm^2 kT/C, so their product goes as gm. Settling faster at the same noise
 needs a lower gm at the same current, a higher overdrive, for which x
 has no headroom at the copier's highest current (section 2.16).
 
+The three step runs of a state now share one run of their history.
+``bench/int1_step_runs.py`` runs that history once a state, up to the
+middle of phi2 two cycles before the step, and writes every node voltage
+at its end. Each step run starts there from an operating point with those
+voltages as .ic, its sources' times shifted by the same amount and the
+reset and the light held at the levels they have by then. The leak runs
+are as before. Trials 1 to 3, 5 and 6 were hand-run with ngspice in a
+copy of the last sign-off's run folder at tt (its netlists, first
+integrator extracted), and trial 4 refits that sign-off's own leak runs.
+
+1. ngspice's own snapshot (snsave and snload). Loading a snapshot taken
+   with KLU crashed ngspice 45, on this bench and on a deck of two RC
+   branches, so it is not used.
+2. The restart from node voltages, hand-run with the step in cycle 6. It
+   read 3.13802 and 0.02722 % for copiers a and b of the up state, against
+   3.13799 and 0.02722 % from three whole runs. The restart moves the copy
+   by 0.35 nA, alike in all three runs, so it cancels in the figures.
+3. Less history. With the step in cycle 16 the up state read 0.178 and
+   0.0083 %, and with it in cycle 6 3.14 %, against 0.229 and 0.0077 % in
+   cycle 26. The input stage is still settling from the first cycle's
+   excursion at cycle 16, so the history stays 26 cycles.
+4. Fewer leak cycles. The leak runs fitted over shorter windows read the
+   figures in the table below. The loss falls as the
+   state decays (0.40 % a cycle near cycle 24 and 0.35 % near cycle 54 for
+   the state near +15 uA at tt), so every shorter window moves leak_pct by
+   more than 0.01 %, and the leak runs keep their 68 cycles.
+5. A largest time step of 2 ns instead of 0.5 ns, on 20 cycles of a leak
+   run: 151 s of analysis against 156 s, with 10 % fewer accepted and 3 %
+   more rejected points. It is not kept.
+6. Rejected points. Pauses of a leak run within one cycle, each followed
+   by rusage, put about 190 rejected points a cycle within 2 ns after the
+   four phase edges, most of them 0.4 to 0.8 ns after each edge, about
+   15 in the rest of phi2 and none in the rest of phi1. They come with the
+   switching of the phase gate, the switches and the latch, and no single
+   node that sets them was found, so they stay.
+
+The leak windows of trial 4 read the following figures (leak_plus /
+leak_minus in %, the run's length in brackets).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Fitted cycles
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 26 to 66 (68), the row
+     - 0.3725 / 0.3079
+     - 0.3219 / 0.2617
+     - 0.4890 / 0.4825
+   * - 26 to 58 (60)
+     - 0.3808 / 0.3117
+     - 0.3316 / 0.2665
+     - 0.5016 / 0.4867
+   * - 36 to 56 (58)
+     - 0.3780 / 0.3075
+     - 0.3252 / 0.2611
+     - 0.4970 / 0.4819
+   * - 26 to 46 (48)
+     - 0.3967 / 0.3177
+     - 0.3498 / 0.2745
+     - 0.5259 / 0.4938
+
+The bench with the shared history (``signoff sim signoff/modulator.toml
+int1_step --corner X``, first integrator extracted) reads the figures
+below, against those of the last sign-off. Its runs shared the machine
+with other jobs, which made the unchanged leak runs 1.33 to 1.42 times
+slower than in the sign-off, so the last column scales each run's
+analysis time by its own leak runs' ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 22 22 15 15 13
+
+   * - Corner
+     - settle_pct / leak_pct, %
+     - last sign-off, %
+     - analysis, s (step / leak runs)
+     - last sign-off, s (step / leak runs)
+     - scaled, s
+   * - tt
+     - 0.22887 / 0.37247
+     - 0.22901 / 0.37252
+     - 1 966 (529 / 1 436)
+     - 1 987 (974 / 1 013)
+     - 1 386
+   * - ss_cold
+     - 0.31650 / 0.32226
+     - 0.31654 / 0.32192
+     - 2 030 (534 / 1 496)
+     - 2 062 (1 011 / 1 051)
+     - 1 426
+   * - ff_hot
+     - 0.15915 / 0.48909
+     - 0.15910 / 0.48899
+     - 1 775 (453 / 1 322)
+     - 1 988 (990 / 998)
+     - 1 340
+
+Every figure moved by less than 0.0004 %. On the schematic at tt
+(``--schematic``) the bench reads 0.18488 / 0.19618 %, the figures of
+section 2.29. The reference and step runs take 36 741 accepted points at
+tt against 88 391, and the bench takes about 30 % less analysis than
+before, near 1 400 s a corner instead of the 700 s aimed at. The three leak
+runs alone take about 1 000 s a corner on the sign-off's machine, and none
+of the trials above shortened them without moving leak_pct.
+
 2.31 The reference's gain under mismatch
 ----------------------------------------
 
@@ -2120,7 +2228,8 @@ the longest run, ``int1_step`` at ss_cold, at 34.4 minutes against 20.
 
 ``int1_step`` grew from about 1 100 to 2 000 s a corner with the settling
 runs of section 2.30, whose three runs a state each share 26 cycles of
-history.
+history. That history now runs once a state, which takes the bench to
+about 1 400 s a corner (section 2.30).
 
 4 Crossings
 ===========
