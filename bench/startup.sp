@@ -9,7 +9,7 @@
 * With VDDD absent the pd shifter's latch settles at random, so the ramp case
 * holds either state until VDDD arrives.
 .param tper=48.83n
-.param tramp=1u tdip=10 vdip={vdd} tvddd=1.2u pdhigh=0 tpd=1.2u clocks=0 trst=10
+.param tramp=1u tdip=10 vdip={vdd} tvddd=1.2u pdhigh=0 tpd=1.2u clocks=0 tclk=0.3u trst=10
 
 * solver: KLU. At ss_cold Sparse 1.3 spent more than half of this bench
 * factoring; KLU reads the same figures (design notes, section 2.24).
@@ -24,8 +24,8 @@ vpd   pds  0 pwl(0 {pdhigh*vddd} {tpd} {pdhigh*vddd} {tpd+0.2n} 0)
 vrst  rsts 0 pwl(0 {vddd} {trst} {vddd} {trst+0.2n} 0)
 rpd   pds  pd        50
 rrst  rsts int_reset 50
-vphi1 p1s  0 pulse(0 {vdd*clocks} {0.3u} 0.2n 0.2n 23.2n {tper})
-vphi2 p2s  0 pulse(0 {vdd*clocks} {0.3u+24.4n} 0.2n 0.2n 23.2n {tper})
+vphi1 p1s  0 pulse(0 {vdd*clocks} {tclk} 0.2n 0.2n 23.2n {tper})
+vphi2 p2s  0 pulse(0 {vdd*clocks} {tclk+24.4n} 0.2n 0.2n 23.2n {tper})
 rphi1 p1s  phi1 50
 rphi2 p2s  phi2 50
 
@@ -61,10 +61,11 @@ tran 2n 3.6u
 wrdata startup_pd.txt v(vdda) v(xdut.xbias.sin) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.dac_src) v(xdut.xbias.scmp) v(xdut.xint1.sdj) v(xdut.xint2.sja)
 echo "2.7e-6 3.6e-6" > startup_pd_times.txt
 
-* dip while converting
+* dip while converting, phases from two periods before the release
 alterparam tramp = 0.1u
 alterparam tpd = 0.2u
 alterparam clocks = 1
+alterparam tclk = 0.88596u
 alterparam trst = 1u
 alterparam tdip = 1.2u
 alterparam vdip = 1.5
