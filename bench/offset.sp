@@ -4,7 +4,9 @@
 .csparam tph={tph}
 .csparam tgap={tgap}
 .csparam tfirst={tfirst}
-.csparam tstop={tfirst+1230n}
+
+* run ends 0.5 ns after the last reading, in cycle 24
+.csparam tstop={tfirst+24*tper+tph-0.5n}
 
 * solver: KLU, which reads the same offset as Sparse 1.3 (design notes,
 * section 2.24)

@@ -43,6 +43,16 @@ def test_reference_gain_cancels(run_folder, capsys):
     assert read(capsys) == pytest.approx(-100 * 40e-9 / SPAN, rel=1e-3)
 
 
+def test_run_ending_after_the_last_reading(run_folder, capsys):
+    prepare(run_folder, 40e-9)
+    data = np.loadtxt(run_folder / "offset_run.txt")
+    end = FIRST + 24 * PERIOD + PHASE - 0.5e-9
+    last = [np.interp(end, data[:, 0], column) for column in data.T]
+    np.savetxt(run_folder / "offset_run.txt", np.vstack([data[data[:, 0] < end], last]))
+    assert offset.main() == 0
+    assert read(capsys) == pytest.approx(-100 * 40e-9 / SPAN, rel=1e-3)
+
+
 def test_short_run_fails(run_folder):
     prepare(run_folder, 40e-9, cycles=24)
     assert offset.main() == 1
