@@ -381,6 +381,57 @@ kept running through that dip. With the leaker the worst error 1.5 us after
 the supplies are back is 0.0089 % at tt and 0.0040 % at ff_hot, both in the
 dip case.
 
+In the last sign-off ``startup`` took 434, 445 and 426 s of analysis at
+tt, ss_cold and ff_hot. At tt the ramp and pd cases took 25 s each and the
+dip case 384 s, in which the 84 clock cycles from 0.3 us to the end of the
+run gave 41 778 accepted and 13 844 rejected time points. The dip case now
+starts the phases at 0.886 us instead of 0.3 us, on the same edge grid and
+two periods before int_reset's release at 1 us is retimed. The dip, the
+check 1.5 us after it and the end of the run are unchanged, and so are the
+ramp and pd cases. The table gives the figures and Newton iterations of
+``signoff sim signoff/modulator.toml startup --corner X`` (first integrator
+extracted, other blocks schematic) for the last sign-off and for a trial
+deck that also started the ramp and pd cases' phases beyond the end of the
+run. A pulse source places a breakpoint at every edge even at zero
+amplitude, so those two cases had carried the phases' edges all along.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Corner
+     - ramp / pd / dip error (%), last sign-off, then trial
+     - Iterations of ramp / pd / dip, last sign-off, then trial
+     - Analysis (s), last sign-off, then trial
+   * - tt
+     - 0.00530 / 0.18361 / 0.00180, then 0.00527 / 0.18359 / 0.00180
+     - 11 065 / 11 764 / 192 050, then 5 597 / 6 380 / 167 865
+     - 434, then 459
+   * - ss_cold
+     - 0.03268 / 0.61102 / 0.00741, then 0.03253 / 0.61225 / 0.00742
+     - 11 228 / 12 119 / 197 531, then 5 679 / 6 612 / 172 495
+     - 445, then 435
+   * - ff_hot
+     - 0.00052 / 0.03946 / 0.00121, then 0.00052 / 0.03966 / 0.00121
+     - 10 847 / 11 437 / 190 768, then 5 303 / 6 067 / 166 688
+     - 426, then 401
+
+The later phases move the dip case's figure by at most 0.00001 % at any
+corner and take 13 % of its iterations away. Without the phases' edges the
+ramp and pd cases take half their iterations, but pd_error_pct, which sets
+the row, moved from 0.611 to 0.612 % at ss_cold and from 0.039 to 0.040 %
+at ff_hot, so the committed deck keeps those two cases as they were. That
+deck (``signoff sim signoff/modulator.toml startup --corner
+tt,ss_cold,ff_hot``) read the sign-off's figures again, save dip_error_pct
+at ss_cold, 0.00742 instead of 0.00741 %, in 190 694, 195 842 and 188 972
+iterations, 11 % fewer, and 386, 407 and 406 s of analysis at tt, ss_cold
+and ff_hot. A 5 ns maximum step in all three cases of the trial deck took
+the iterations at tt to 163 666, but moved pd_error_pct at ss_cold to
+0.617 % and dip_error_pct to 0.0079 %, and was not kept. The dip case's
+remaining 72 cycles hold nine tenths of the iterations and are the ones
+its check needs. The trial runs took 15 to 30 % longer per iteration than
+the sign-off's, because their cores were shared with other work.
+
 2.18 The first integrator's leak, measured directly and extracted
 ------------------------------------------------------------------
 
@@ -1128,6 +1179,90 @@ that sign-off run. The fit now begins at cycle 26 and the deck runs 68
 cycles instead of 50. ``signoff sim`` of ``int1_step`` (first integrator
 extracted, the input stage of section 2.28) then read a leak of 0.068,
 0.128 and 0.246 % and a settling error of 0.0092, 0.0095 and 0.0046 %.
+
+The offset deck's run time was then taken apart with ``rusage`` printed at
+the first phase and at the end of the run (``signoff sim
+signoff/modulator.toml offset --corner tt --samples 2``, first integrator
+extracted, other blocks schematic, on cores shared with other work). Of
+sample 1's 207 s of analysis, 23 s went to the 1.6 us before the first
+phase, where the 0.5 ns maximum step set its 3 329 time points. The 25
+cycles of the phases took the rest, about 540 accepted points a cycle, of
+which some 440 lie within 2 ns of the three phase edges. The reading cannot
+start earlier. Read from the last sign-off's own samples one cycle earlier
+(cycles 13 to 23), the figures move by up to 0.047 % of span, and four
+cycles earlier by up to 0.29 %, because the copy still settles from the
+release of reset with a time constant of about three cycles.
+
+The following trials changed the deck's step control only. Each ran
+samples 1 and 2 (``signoff sim ... --samples 2``, same netlists), which the
+last sign-off read as 0.3054 and -0.2883 % in 72 619 and 71 722 Newton
+iterations. "End cut" ends the run 0.5 ns after the last reading instead of
+0.7 cycles later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 20 18
+
+   * - Change
+     - offset_pct, samples 1 / 2 (%)
+     - Iterations
+     - Analysis (s)
+   * - none, ``rusage`` also at the first phase
+     - 0.3051 / -0.2877
+     - 72 525 / 71 729
+     - 207 / 212
+   * - 5 ns maximum step
+     - 0.3113 / -0.2864
+     - 63 745 / 62 894
+     - 202 / 210
+   * - trtol 20
+     - 0.2907 / not run
+     - 54 579
+     - 147
+   * - chgtol 1e-13
+     - 0.3171 / -0.2935
+     - 42 932 / 42 625
+     - 121 / 115
+   * - chgtol 1e-13, 5 ns maximum step, end cut
+     - 0.3362 / -0.2825
+     - 32 517 / 31 715
+     - 94 / 87
+   * - chgtol 1e-13, 1 ns maximum step, end cut
+     - stopped at 1.73 us / -0.2972
+     - 19 090 / 35 458
+     - 25 / 97
+   * - trtol 20, 5 ns maximum step, end cut
+     - 0.3133 / -0.2994
+     - 43 466 / 42 387
+     - 117 / 127
+
+Sample 1 with chgtol 1e-13 and a 1 ns maximum step stopped with "timestep
+too small" at the photodiode's junction, as ``convert`` did with the same
+charge tolerance (section 2.24). The deck with trtol 20, the 5 ns maximum
+step and the end cut was run on all 30 samples (``signoff sim
+signoff/modulator.toml offset --corner tt --samples 30``). It took 42 300
+to 43 500 iterations a sample against 71 500 to 73 200, 40 % fewer, and
+its 29 finished samples read within 0.045 % of span of the sign-off's and
+0.016 % lower on average. Sample 21, however, stopped at 2.56 us with
+"timestep too small" at pd_a, so neither tolerance was kept.
+
+The same 30 samples were then run with the sign-off's tolerances and only
+the 5 ns maximum step and the end cut. Samples 1 to 10 read within
+0.0062 % of span of the sign-off's in 60 400 to 62 100 iterations, 15 %
+fewer, with the wake-up in about 710 time points. Sample 12, however,
+stopped at 34 ns, on the supply ramp, with "timestep too small" at pd_a,
+and the run was ended there. ngspice stops when the step falls below
+1e-11 of the maximum step, which is 5e-20 s for 5 ns against 5e-21 s for
+0.5 ns, and both stops above gave up at a step of 6.25e-21 s.
+
+The deck therefore keeps the 0.5 ns maximum step and the sign-off's
+tolerances, and takes only the end cut. Samples 1 and 2 (``signoff sim
+signoff/modulator.toml offset --corner tt --samples 2``) wrote the same
+time points and values as in the sign-off up to the last reading, read
+0.3054 and -0.2883 % again, and took 70 245 and 69 362 iterations, 3 %
+fewer. The 25 cycles of the phases, which the reading needs, hold nine
+tenths of the bench's time, and the step at their edges is set by the
+tolerances that the sign-off fixes.
 
 2.27 reltol 1e-3 withdrawn from convert
 ---------------------------------------
