@@ -1525,6 +1525,262 @@ tt and the other block benches were not run on it, and it has not been
 through the sign-off with the present first integrator, so the design keeps
 its present core and the item stays in ``signoff/pending``.
 
+2.32 The first integrator's copier at a higher overdrive (not kept)
+--------------------------------------------------------------------
+
+The step of section 2.30 leaves copier a near its lowest current at
+ss_cold, where the memory settles with (C_ga + C_y)/gm. For a sampled
+copier the time constant is C/gm and the memory's own sampled noise
+current goes as gm^2 kT/C, so a lower gm at the same current (a higher
+overdrive, a smaller W/L) with a smaller storage capacitor settles faster
+at the same or lower noise. The cost is headroom. The holding memory's
+drain is x, which must stay above the memory's saturation voltage at its
+highest current, and the conveyor's drain is the sampling memory's gate,
+which must stay above x by the conveyor's saturation voltage at the
+memory's lowest current. This section records the trials of that change.
+None is kept. The drawn cell with 13.9 um storage missed the leak row at
+ff_hot by a wide margin, and the one with 13.8 um met the settling row at
+ss_cold by only 0.009 %.
+
+Every figure below is from the schematic unless it says extracted. The
+settling figures come from a cut of ``int1_step`` with only its three
+runs from the state near +15 uA (normal, long2 and long), and the leak
+figures from a cut with only its three leak runs, both through ``signoff
+sim`` at the named corner with the decks' own lines unchanged. The noise
+figures are the frozen-phase estimate of section 7.3 at ff_hot, the first
+integrator's part referred to the input (``characterise.run_noise`` at
+10 uA through ``signoff sim``). The decks and the copies of the circuit
+used for the trials are not committed.
+
+Operating points
+~~~~~~~~~~~~~~~~
+
+A lone hv NMOS with its drain at 1.0 V and its gate from a diode of the
+same size gave the figures in the following table (a DC deck through
+``signoff sim`` at each corner, the model's own gm and saturation
+voltage).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Memory
+     - gm at 15 / 70 uA, tt (uS)
+     - gm at 15 uA, ss_cold (uS)
+     - VGS at 25 uA, tt / ff_hot (V)
+     - Vdsat at 115 uA, tt / ff_hot (V)
+     - window for x, tt (V)
+     - window for x, ff_hot (V)
+   * - 4/2 um
+     - 76 / 175
+     - 84
+     - 1.106 / 1.050
+     - 0.736 / 0.803
+     - 0.212
+     - 0.082
+   * - 2.83/2 um
+     - 65 / 144
+     - 72
+     - 1.198 / 1.153
+     - 0.863 / 0.947
+     - 0.176
+     - 0.041
+   * - 2/2 um
+     - 56 / 115
+     - 63
+     - 1.305 / 1.274
+     - 1.020 / 1.126
+     - 0.127
+     - -0.016
+
+The window is VGS at 25 uA less the conveyor's saturation voltage
+(0.158 V at tt and 0.165 V at ff_hot, from the margins of section 2.16)
+less the memory's saturation voltage at 115 uA, over the plan's range of
+70 +- 45 uA. Halving W/L leaves no window at ff_hot, and W/L at 0.7 times
+leaves half of the present one there. The states scale with the
+reference, so at ff_hot the range is nearer 30 to 137 uA, where the
+present memory already has none.
+
+Margins in the circuit
+~~~~~~~~~~~~~~~~~~~~~~
+
+As in section 2.16, the first integrator was run with both copiers
+sampling, its real bias, the second integrator as the copy's load and a
+current into x ramped over 8 us, so that each memory runs from 120 down to
+15 uA (a transient deck through ``signoff sim``). The margins are V_DS
+less the model's saturation voltage. At ss_cold and ff_hot the ramp spans
+21 to 110 uA and 28 to 128 uA, and a state outside that span reads the
+figure at its end. The table compares the present cell with the one of
+the last trials below (memories 2.8/2 um, ``xmvx`` 2/2 um; the storage
+does not enter).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 16 16 16
+
+   * - Device
+     - State
+     - tt, present / trial (V)
+     - ss_cold, present / trial (V)
+     - ff_hot, present / trial (V)
+   * - x
+     - memories at 70 uA
+     - 0.938 / 1.047
+     - 0.981 / 1.070
+     - 0.903 / 1.035
+   * - conveyor
+     - memory at 25 uA
+     - 0.008 / -0.005
+     - 0.045 / 0.039
+     - -0.029 / -0.052
+   * - conveyor
+     - memory at 20 uA
+     - -0.042 / -0.064
+     - -0.002 / -0.014
+     - -0.029 / -0.052
+   * - holding memory
+     - 92.5 uA
+     - 0.266 / 0.257
+     - 0.372 / 0.362
+     - 0.169 / 0.166
+   * - holding memory
+     - 115 uA
+     - 0.198 / 0.172
+     - 0.340 / 0.322
+     - 0.090 / 0.067
+   * - output copy, drain at x2
+     - copier b at 92.5 uA
+     - 0.265 / 0.150
+     - 0.373 / 0.281
+     - 0.167 / 0.033
+   * - output copy, drain at x2
+     - copier b at 105 uA
+     - 0.224 / 0.100
+     - 0.338 / 0.239
+     - 0.120 / -0.025
+   * - dump conveyor
+     - dump memory at 76 uA
+     - 0.117 / 0.123
+     - 0.144 / 0.157
+     - 0.080 / 0.076
+   * - dump memory
+     - 114 uA
+     - 0.394 / 0.413
+     - 0.482 / 0.492
+     - 0.314 / 0.345
+
+With W/L at 0.7 times a window remains at the three corners once x is
+raised by about 0.1 V, at margins within 0.03 V of the present ones for
+the conveyor and the memory. Both cells put the conveyor a little into
+triode below about 25 uA. The output copy pays for the higher x. Its
+drain sits on x2, which stays near 0.90 V at ff_hot, so it reaches the
+edge of saturation when copier b holds above 95 uA there, and its drain
+lies 0.13 V below the memory's. The model bench at ff_hot read a fitted
+copy gain of 0.142 against 0.148 on the present schematic.
+
+Trials
+~~~~~~
+
+Each trial scaled the output copy with the memory at the same length
+(0.445 or 0.44/2 um for 2.83 or 2.8/2 um, 0.315/2 um for 2/2 um) and
+made the dump copier's memory twice the memory. The figures are given in
+the following table (settling at ss_cold, the first integrator's noise
+and leak_plus / leak_minus at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 16 14 22 16
+
+   * - Memory, storage side, ``xmvx``
+     - settle, %
+     - noise, nA
+     - leak, %
+     - Result
+   * - 4/2 um, 16 um, 3.5/2 um (present)
+     - 0.302
+     - 7.218
+     - 0.279 / 0.262
+     - kept as it is
+   * - 2.83/2 um, 13.4 um, 3.5/2 um
+     - 0.123
+     - 7.216
+     - not run
+     - memory near triode at ff_hot
+   * - 2/2 um, 12.4 um, 3.5/2 um
+     - 0.122
+     - 6.439
+     - not run
+     - no window at ff_hot
+   * - 2.8/2 um, 13.4 um, 2.5/2 um
+     - 0.132
+     - 7.317
+     - 0.329 / 0.282
+     - leak
+   * - 5.6/4 um, 12 um, 2.5/2 um
+     - not run
+     - not run
+     - 0.323 / 0.261
+     - leak
+   * - 2.8/2 um, 13.4 um, 2/2 um
+     - 0.144
+     - 7.395
+     - 0.285 / 0.240
+     - noise
+   * - 2.8/2 um, 14.3 um, 2/2 um
+     - 0.240
+     - 6.982
+     - 0.316 / not run
+     - settling
+   * - 2.8/2 um, 13.9 um, 2/2 um
+     - 0.190, extracted 0.253
+     - 7.159
+     - extracted 0.575 / 0.543
+     - settling and leak, extracted
+   * - 2.8/2 um, 13.8 um, 2/2 um
+     - extracted 0.241
+     - 7.205
+     - not run
+     - leak, by the trend
+
+The present cell's settling and leak are the schematic figures of
+sections 2.30 and 2.29, and its noise comes from the same estimate as
+the trials. The model bench at ff_hot on the schematic
+(``signoff sim signoff/modulator.toml model --corner ff_hot --schematic``)
+read input_noise_na 7.51 and sndr_db 53.38 on the present cell, 7.61 and
+53.34 with 2.8/2 um, 13.4 um and ``xmvx`` 2.5/2 um, and 7.69 and 52.93
+with ``xmvx`` 2/2 um (61.9 dB without noise, against 64.5 dB on the
+present cell).
+
+A higher x makes the copier faster, with a group delay at ff_hot of
+1.47, 1.40 and 1.35 ns for ``xmvx`` 3.5, 2.5 and 2/2 um, and the copier
+sources' noise, the largest part, is sampled over that wider band, so each
+step of x raised the noise too. The longer memory at the same W/L (5.6/4
+um, with the storage cut by its extra gate capacitance) left the leak
+where it was, so the leak at ff_hot follows the holding memory's headroom
+at the top of its range and x, not the memory's output resistance. The
+storage then trades the noise, which falls with it, against the settling
+and the leak, which grow with it. The drawn cell of 2.8/2 um memories,
+13.9 um storage and ``xmvx`` 2/2 um passed ``signoff run
+signoff/integrator1.toml`` (DRC, LVS, extraction, the floating-dummy
+fault and int1_stability, 0 % at the three corners extracted), but its
+extraction added 0.063 % to the settling at ss_cold, against 0.015 % on
+the present cell, and its leak at ff_hot read 0.575 % extracted against
+about 0.30 % on the schematic (between the 0.285 % and 0.316 % of its
+neighbours), likely because y's wiring is a larger part of the smaller
+storage node. With 13.8 um storage the extracted settling at ss_cold read
+0.241 % at the present cell's noise. Its leak at ff_hot was not run. On
+the schematic the leak grew from 0.285 % at 13.4 um to 0.316 % at 14.3 um,
+so at 13.8 um it would lie near the 0.575 % of 13.9 um, well above the
+specification's 0.5 %.
+
+The cell therefore keeps its sizes. Within this family of the cascode
+copier, the settling row at ss_cold and the leak row at ff_hot are met
+together only if x at ff_hot holds the memory in saturation at the top of
+its range without raising the copier's bandwidth. The diode replica does
+not give that here, since it sets x from a threshold that falls at ff_hot
+while the memory's saturation voltage rises. The rows ``int1_settling`` and
+``model_sndr`` stay in ``signoff/pending``.
+
 3 Run time of each bench
 ========================
 
