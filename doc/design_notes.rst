@@ -1767,8 +1767,9 @@ extraction added 0.063 % to the settling at ss_cold, against 0.015 % on
 the present cell, and its leak at ff_hot read 0.575 % extracted against
 about 0.30 % on the schematic (between the 0.285 % and 0.316 % of its
 neighbours), likely because y's wiring is a larger part of the smaller
-storage node. With 13.8 um storage the extracted settling at ss_cold read
-0.241 % at the present cell's noise. Its leak at ff_hot was not run. On
+storage node. With 13.8 um storage the drawn cell passed the same run
+(int1_stability 0 %), and the extracted settling at ss_cold read 0.241 %
+at the present cell's noise. Its leak at ff_hot was not run. On
 the schematic the leak grew from 0.285 % at 13.4 um to 0.316 % at 14.3 um,
 so at 13.8 um it would lie near the 0.575 % of 13.9 um, well above the
 specification's 0.5 %.
