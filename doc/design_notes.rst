@@ -1538,9 +1538,9 @@ drain is x, which must stay above the memory's saturation voltage at its
 highest current, and the conveyor's drain is the sampling memory's gate,
 which must stay above x by the conveyor's saturation voltage at the
 memory's lowest current. This section records the trials of that change.
-None is kept. The drawn cell with 13.9 um storage missed the leak row at
-ff_hot by a wide margin, and the one with 13.8 um met the settling row at
-ss_cold by only 0.009 %.
+None is kept. The drawn cell with 13.8 um storage met the settling row at
+ss_cold by 0.009 % at the present noise, but missed the leak row at
+ff_hot.
 
 Every figure below is from the schematic unless it says extracted. The
 settling figures come from a cut of ``int1_step`` with only its three
@@ -1739,8 +1739,8 @@ and leak_plus / leak_minus at ff_hot).
    * - 2.8/2 um, 13.8 um, 2/2 um
      - extracted 0.241
      - 7.205
-     - not run
-     - leak, by the trend
+     - extracted 0.573 / 0.540
+     - leak, extracted
 
 The present cell's settling and leak are the schematic figures of
 sections 2.30 and 2.29, and its noise comes from the same estimate as
@@ -1769,10 +1769,8 @@ about 0.30 % on the schematic (between the 0.285 % and 0.316 % of its
 neighbours), likely because y's wiring is a larger part of the smaller
 storage node. With 13.8 um storage the drawn cell passed the same run
 (int1_stability 0 %), and the extracted settling at ss_cold read 0.241 %
-at the present cell's noise. Its leak at ff_hot was not run. On
-the schematic the leak grew from 0.285 % at 13.4 um to 0.316 % at 14.3 um,
-so at 13.8 um it would lie near the 0.575 % of 13.9 um, well above the
-specification's 0.5 %.
+at the present cell's noise, but its extracted leak at ff_hot read
+0.573 % and 0.540 % (leak_plus / leak_minus), against the specification's 0.5 %.
 
 The cell therefore keeps its sizes. Within this family of the cascode
 copier, the settling row at ss_cold and the leak row at ff_hot are met
