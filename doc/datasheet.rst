@@ -812,7 +812,9 @@ rows.
   the schematic and 0.32 % extracted at ss_cold, against 0.25 %. The
   memory's time constant there is (C_ga + C_y)/gm, about 4.5 ns, and the
   sampled noise bounds gm from the other side (design notes, section
-  2.30).
+  2.30). A memory at a higher overdrive with less storage settles in time
+  at the same noise, but its leak at ff_hot misses 0.5 % once drawn
+  (section 2.32).
 * Model SNDR at ff_hot (``model_sndr``): 53.70 dB against 54 dB. The
   first integrator's sampled noise, 7.1 nA input-referred, sets about
   53.6 dB with the quantisation noise, and one record's figure moves by

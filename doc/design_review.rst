@@ -367,7 +367,10 @@ that it guards.
        steps copier a by 2.5 times the reference from held states near
        +15 and -15 uA, with one cycle stretched in the reference runs. The
        step from +15 uA leaves copier a near its lowest current, where it
-       misses 0.25 % at ss_cold (design notes, section 2.30).
+       misses 0.25 % at ss_cold (design notes, section 2.30). Memories at
+       a higher overdrive with less storage met it extracted (0.241 %) but
+       missed the leak row at ff_hot (0.573 %), so the cell keeps its sizes
+       (section 2.32).
      - ``int1_settling`` (``int1_step``), listed in ``signoff/pending``
        at ss_cold; ``decision_real_loads`` leaves the list, since the
        DAC's settling into the real loads is inside this figure.
