@@ -260,8 +260,9 @@ Each figure below names its view and its run. The views are the following.
 The runs are the following.
 
 * CI: ``signoff run signoff/modulator.toml`` as the continuous-integration
-  script called it on a clean clone of the commit that listed the input
-  filter's fault (design notes, sections 2.29 to 2.31).
+  script called it on a clean clone of the commit that merged the trials of
+  the higher-overdrive copier, with the enlarged reference (design notes,
+  sections 2.29 to 2.32 and 3).
 * make span_top and make overload: those make targets outside CI, on
   earlier commits whose input stage differs (design notes, sections 2.19
   and 2.23).
@@ -301,7 +302,7 @@ mean of the 256 outputs after ready less the input, in % of the 20 uA span.
    * - Conversion error at 1, 10 and 19 uA, tt
      - <= 2
      -
-     - 0.41, 0.49, 0.08
+     - 0.41, 0.00, 0.08
      -
      - % span
      - schematic
@@ -309,16 +310,16 @@ mean of the 256 outputs after ready less the input, in % of the 20 uA span.
    * - Active power at 1, 10 and 19 uA, tt
      - <= 3.2
      -
-     - 2.15, 2.17, 2.18
+     - 2.15, 2.18, 2.18
      -
      - mW
      - schematic
      - CI
    * - Active power at 6 uA (not judged)
      -
-     - 1.668 (ss_cold)
+     - 1.671 (ss_cold)
      - 2.165
-     - 2.809 (ff_hot)
+     - 2.794 (ff_hot)
      - mW
      - schematic
      - CI
@@ -332,8 +333,8 @@ mean of the 256 outputs after ready less the input, in % of the 20 uA span.
      - CI
    * - Model less transistors at 6 uA, 256 outputs
      - -1 to 1
-     - 0.00 (tt)
-     - 0.00
+     - 0.00 (ff_hot)
+     - 0.49
      - 0.49 (ss_cold)
      - % span
      - model
@@ -380,17 +381,17 @@ following table. Section 6.2 shows the wake-up.
      - CI
    * - Bias outputs 1.5 us after release, error from final
      - <= 1
-     - 0.039 (ff_hot)
-     - 0.185
-     - 0.621 (ss_cold)
+     - 0.047 (ff_hot)
+     - 0.214
+     - 0.706 (ss_cold)
      - %
      - schematic
      - CI
    * - Bias 1.5 us after the supplies return, error from final (project)
      - <= 1
-     - 0.039 (ff_hot)
-     - 0.184
-     - 0.611 (ss_cold)
+     - 0.047 (ff_hot)
+     - 0.212
+     - 0.693 (ss_cold)
      - %
      - schematic
      - CI
@@ -404,9 +405,9 @@ following table. Section 6.2 shows the wake-up.
      - CI
    * - Reference current (project, unmet)
      - 8.6 to 11.8
-     - 8.53 (ss_cold)
+     - 8.54 (ss_cold)
      - 10.00
-     - 11.89 (ff_hot)
+     - 11.81 (ff_hot)
      - uA
      - schematic
      - CI
@@ -469,15 +470,15 @@ that of a small step while the loop samples.
      - <= 10
      - 1.74 (ss_cold)
      - 3.06
-     - 5.52 (ff_hot)
+     - 5.59 (ff_hot)
      - %
      - schematic
      - CI
    * - Input stage harmonics, -6 dBFS at 40 kHz (project, unmet)
      - <= -70
-     - -73.6 (ff_hot)
+     - -73.5 (ff_hot)
      - -72.2
-     - -69.4 (ss_cold)
+     - -69.5 (ss_cold)
      - dBc
      - schematic
      - CI
@@ -537,9 +538,9 @@ loop's timing, from states held near +15 and -15 uA (design notes, section
      - Run
    * - First integrator, 25 uA step, error after one phase (unmet)
      - <= 0.25
-     - 0.159 (ff_hot)
+     - 0.162 (ff_hot)
      - 0.229
-     - 0.317 (ss_cold)
+     - 0.315 (ss_cold)
      - %
      - extracted
      - CI
@@ -547,7 +548,7 @@ loop's timing, from states held near +15 and -15 uA (design notes, section
      - <= 0.5
      - 0.322 (ss_cold)
      - 0.373
-     - 0.489 (ff_hot)
+     - 0.490 (ff_hot)
      - %
      - extracted
      - CI
@@ -581,33 +582,33 @@ out the photodiode's shot noise.
      - Run
    * - SNDR in 160 kHz (unmet)
      - >= 54
-     - 53.70 (ff_hot)
-     - 54.43
-     - 55.86 (ss_cold)
+     - 53.92 (ff_hot)
+     - 55.04
+     - 55.32 (ss_cold)
      - dB
      - model
      - CI
    * - SNDR goal (stretch, missed)
      - >= 60
-     - 53.70 (ff_hot)
-     - 54.43
-     - 55.86 (ss_cold)
+     - 53.92 (ff_hot)
+     - 55.04
+     - 55.32 (ss_cold)
      - dB
      - model
      - CI
    * - SNDR without noise (not judged)
      -
-     - 65.52 (tt)
-     - 65.52
-     - 66.69 (ss_cold)
+     - 62.53 (ff_hot)
+     - 66.73
+     - 66.73 (tt)
      - dB
      - model
      - CI
    * - Input-referred noise in 160 kHz, estimate (stretch, missed)
      - <= 3
-     - 5.98 (ss_cold)
-     - 6.54
-     - 7.12 (ff_hot)
+     - 5.88 (ss_cold)
+     - 6.46
+     - 7.03 (ff_hot)
      - nA
      - model
      - CI
@@ -676,41 +677,41 @@ summing node are positive when sourced.
      - 9.994; 0.9905; 152.9
      - 9.947; 0.9947; 109.6
    * - DAC into x1, high / low (uA)
-     - 22.509 / -2.499
-     - 19.182 / -2.129
-     - 26.748 / -2.969
+     - 22.499 / -2.497
+     - 19.219 / -2.133
+     - 26.563 / -2.949
    * - DAC into x0.5, high / low (uA)
-     - 11.256 / -1.249
-     - 9.592 / -1.065
-     - 13.376 / -1.485
+     - 11.251 / -1.249
+     - 9.610 / -1.067
+     - 13.283 / -1.475
    * - offset1 / offset2 (nA)
-     - -21.2 / 3.9
-     - 3.7 / 6.9
-     - -2.5 / 8.8
+     - -18.7 / 5.0
+     - -17.4 / 4.8
+     - -3.6 / 9.3
    * - leak1 / leak2, a cycle (%), fit uncertain by about 0.4 %
-     - 0.61 / -0.18
-     - 0.03 / -0.01
-     - 0.38 / 0.02
+     - 0.55 / -0.07
+     - 0.25 / -0.10
+     - 0.38 / 0.06
    * - settling1 / settling2 (%)
      - 0.0049 / 0.0008
-     - 0.0053 / 0.0020
-     - 0.0036 / 0.0003
+     - 0.0052 / 0.0019
+     - 0.0037 / 0.0003
    * - copy_gain; copy_offset (nA)
-     - 0.1617; 635
-     - 0.1796; 1709
-     - 0.1568; 144
+     - 0.1616; 635
+     - 0.1793; 1711
+     - 0.1568; 145
    * - Comparator threshold after a 0 / after a 1 (nA)
      - 275 / -209
      - 147 / -275
-     - 399 / -209
+     - 400 / -209
    * - Noise a sample, x1, phi1 / phi2 (nA)
-     - 38.5 / 30.5
-     - 34.2 / 27.3
-     - 42.6 / 33.7
+     - 38.3 / 30.3
+     - 34.1 / 27.2
+     - 42.2 / 33.4
    * - Noise a sample, x0.5, phi1 / phi2 (nA)
-     - 31.7 / 22.3
-     - 28.4 / 19.7
-     - 35.0 / 24.9
+     - 31.6 / 22.3
+     - 28.3 / 19.7
+     - 34.8 / 24.7
 
 The leak of the first integrator is measured directly by ``int1_step``,
 and the fit above only sets the model's balance together with the offset.
@@ -794,10 +795,10 @@ rows.
   ff_hot 0.770, on the design before the input stage's output filter.
   No element of the kit spreads by less than 10 % and the
   specification allows no trim (design notes, section 2.19).
-* Reference current (``reference_current``): 8.53 uA at ss_cold and
-  11.89 uA at ff_hot against the project's 8.6 to 11.8 uA, set by the rsil
+* Reference current (``reference_current``): 8.54 uA at ss_cold and
+  11.81 uA at ff_hot against the project's 8.6 to 11.8 uA, set by the rsil
   sheet spread of +-14 %.
-* Input stage harmonics (``input_tone``): -69.4 dBc at ss_cold against the
+* Input stage harmonics (``input_tone``): -69.5 dBc at ss_cold against the
   project's -70 dBc. The input mirror's output filter, which the model's
   SNDR needs, costs about 3 dB there (design notes, section 7.5).
 * Recovery from a 30 uA overload (``overload_recovery``, make overload):
@@ -809,24 +810,24 @@ rows.
   2.23). The run predates the input stage's output filter.
 * First integrator's settling (``int1_settling``): a 25 uA step from the
   DAC that leaves copier a near its lowest current settles to 0.30 % on
-  the schematic and 0.32 % extracted at ss_cold, against 0.25 %. The
+  the schematic and 0.315 % extracted at ss_cold, against 0.25 %. The
   memory's time constant there is (C_ga + C_y)/gm, about 4.5 ns, and the
   sampled noise bounds gm from the other side (design notes, section
   2.30). A memory at a higher overdrive with less storage settles in time
   at the same noise, but its leak at ff_hot misses 0.5 % once drawn
   (section 2.32).
-* Model SNDR at ff_hot (``model_sndr``): 53.70 dB against 54 dB. The
-  first integrator's sampled noise, 7.1 nA input-referred, sets about
+* Model SNDR at ff_hot (``model_sndr``): 53.92 dB against 54 dB. The
+  first integrator's sampled noise, 6.7 of 7.0 nA input-referred, sets about
   53.6 dB with the quantisation noise, and one record's figure moves by
   about 0.4 dB with the loop (design notes, section 7.8).
 * Conversion under mismatch (``conversion_mismatch``): with the input
   stage's own draws, 3 sigma moves the 6 uA reading by 2.08 % of span,
   which would take ff_hot to about 7.0 % (section 4.1).
-* Sign-off time (``signoff_time``): 84 minutes on eight cores against an
-  aim of 50, and 460 CPU-minutes of analysis against 250 (design notes,
+* Sign-off time (``signoff_time``): 75 minutes on eight cores against an
+  aim of 50, and 419 CPU-minutes of analysis against 250 (design notes,
   section 3).
-* Model SNDR goal and input noise (stretch rows): 53.7 to 55.9 dB against
-  60 dB, and 6.0 to 7.1 nA against 3 nA. The first integrator's own
+* Model SNDR goal and input noise (stretch rows): 53.9 to 55.3 dB against
+  60 dB, and 5.9 to 7.0 nA against 3 nA. The first integrator's own
   devices set the noise.
 
 The model does not carry the input stage's distortion. Only the first

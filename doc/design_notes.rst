@@ -2679,6 +2679,68 @@ runs of section 2.30, whose three runs a state each share 26 cycles of
 history. That history now runs once a state, which takes the bench to
 about 1 400 s a corner (section 2.30).
 
+The sign-off run of ``.ci/run`` on the design with the enlarged reference
+of section 2.31 and the step and offset benches of sections 2.30 and 2.26
+(clean clone, empty HOME, eight cores, nothing else running) took
+75 minutes: 3 minutes for the build, the tests and
+``signoff/integrator1.toml``, 54 minutes for the modulator's rows and
+16 minutes for its planted faults, which run after the rows. Its runs
+printed the analysis times below, 419 CPU-minutes in all against the aim
+of 250, with the longest run, ``convert`` at tt and 10 uA, at 26.1 minutes
+against 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Bench
+     - tt (s)
+     - ss_cold (s)
+     - ff_hot (s)
+     - share
+   * - convert (six runs)
+     - 1774, and 1747, 1820, 1676 at 1, 10, 19 uA
+     - 1824
+     - 1750
+     - 42 %
+   * - int1_step
+     - 1571
+     - 1628
+     - 1534
+     - 19 %
+   * - offset, 30 samples
+     - 4385 in all
+     - -
+     - -
+     - 17 %
+   * - startup
+     - 354
+     - 377
+     - 347
+     - 4 %
+   * - model, and the fault input_filter_bypass
+     - 258, 266
+     - 280, 279
+     - 250, 281
+     - 6 %
+   * - comparator_reset, decision, input_loop
+     - 74, 150, 165
+     - 278, 196, 179
+     - 79, 141, 166
+     - 5 %
+   * - the others
+     - under 100 each
+     - under 100 each
+     - under 100 each
+     - 6 %
+
+Each ``convert`` run includes the model's characterisation at its input
+(about 250 s). The planted faults' 16 minutes are almost all the input
+filter's fault, the model bench on the patched copy at the three corners.
+Its runs went two at a time (tt and ss_cold from the start, ff_hot after
+tt), and the ones at ss_cold and ff_hot took about 10 minutes of wall time
+each, so they set the tail of the sign-off whatever the number of cores.
+
 4 Crossings
 ===========
 
@@ -3359,6 +3421,15 @@ The sign-off run of ``.ci/run`` on this design read 54.43, 55.86 and
 53.70 dB at tt, ss_cold and ff_hot (65.52, 66.69 and 65.58 dB without
 noise, 6.55, 5.98 and 7.12 nA of input noise), and the agreement at 6 uA
 0.00, +0.49 and 0.00 % of span.
+
+The sign-off run of ``.ci/run`` on the design with the enlarged reference
+of section 2.31 read 55.04, 55.32 and 53.92 dB at tt, ss_cold and ff_hot
+(66.73, 66.17 and 62.53 dB without noise, 6.46, 5.88 and 7.03 nA of input
+noise, 6.72 nA of it the first integrator's at ff_hot), and the agreement
+at 6 uA +0.49, +0.49 and 0.00 % of span. The SNDR without noise at ff_hot
+fell by 3 dB with the new reference, and why was not analysed. The input
+filter's planted bypass read 48.58 dB at ff_hot in the same run, but the
+row already fails on the clean design, so the sign-off counts no catch.
 
 8 Planted fault in the comparator's power-down
 ==============================================

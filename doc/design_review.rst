@@ -340,9 +340,13 @@ that it guards.
        ``int2_loop``, ``startup`` and ``offset``. reltol 1e-3 halved
        ``convert`` with the same figures, but stopped four of its six runs
        in a sign-off, at points that moved with the netlist, and was
-       withdrawn. The budget of 250 CPU-minutes, 20 minutes a run and
-       50 minutes of ``.ci/run`` is still missed (design notes, sections
-       2.24, 2.25, 2.27 and 3).
+       withdrawn, and chgtol 1e-13 stopped its runs alike. ``int1_step``
+       runs each state's step history once, and ``offset`` and ``startup``
+       lost what their readings do not use. The last sign-off took
+       419 CPU-minutes, 26 minutes for its longest run and 75 minutes of
+       ``.ci/run``, so the budget of 250 CPU-minutes, 20 minutes a run and
+       50 minutes is still missed (design notes, sections 2.24 to 2.27,
+       2.30 and 3).
      - The analysis time of each run in the sign-off of ``.ci/run``
        (design notes, section 3; ``make times``); the budget stands in
        ``signoff/pending``.

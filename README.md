@@ -75,8 +75,9 @@ simulates it extracted from its layout. The other blocks are simulated on
 their schematics with estimated wire loads. The table gives each row's
 figures, the view of the block that the row names, and the run that made
 them. "CI" is `signoff run signoff/modulator.toml` as `.ci/run` called it on
-a clean clone of the commit that listed the input filter's fault (design
-notes, sections 2.29 to 2.31); "make" is the named make target outside CI on the
+a clean clone of the commit that merged the trials of the higher-overdrive
+copier, with the enlarged reference (design notes, sections 2.29 to 2.32
+and 3); "make" is the named make target outside CI on the
 netlists that the row gives, on earlier commits whose input stage differs
 (design notes, sections 2.19 and 2.23). A dash is a corner at which the row
 is not judged. "schematic" in the View column means that the row's own
@@ -94,22 +95,22 @@ The limits are the specification's, except in the rows marked "project".
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |-----|-------|----|---------|--------|------|-----|
-| int1_settling, 25 uA DAC step, error after one phase | <= 0.25 % | 0.229 | 0.317 unmet | 0.159 | extracted | CI |
-| int1_leak, state lost a cycle (worse sign) | <= 0.5 % | 0.373 | 0.322 | 0.489 | extracted | CI |
+| int1_settling, 25 uA DAC step, error after one phase | <= 0.25 % | 0.229 | 0.315 unmet | 0.162 | extracted | CI |
+| int1_leak, state lost a cycle (worse sign) | <= 0.5 % | 0.373 | 0.322 | 0.490 | extracted | CI |
 | int1_stability, overshoot | <= 10 % | 0 | 0 | 0 | extracted | CI |
 | int2_stability, overshoot | <= 10 % | 0.15 | 0 | 0.31 | schematic | CI |
-| input_stability, overshoot (0 and 19 uA) | <= 10 % | 3.06 | 1.74 | 5.52 | schematic | CI |
-| bias_startup, error 1.5 us after release | <= 1 % | 0.185 | 0.621 | 0.039 | schematic | CI |
+| input_stability, overshoot (0 and 19 uA) | <= 10 % | 3.06 | 1.74 | 5.59 | schematic | CI |
+| bias_startup, error 1.5 us after release | <= 1 % | 0.214 | 0.706 | 0.047 | schematic | CI |
 | ready_time | <= 2.4 us | 2.39308 | 2.39311 | 2.39307 | schematic | CI |
 | conversion at 6 uA | <= 6 % of span | 0.02 | 4.38 | 4.90 | schematic | CI |
-| conversion_typical at 1, 10, 19 uA | <= 2 % of span | 0.41, 0.49, 0.08 | - | - | schematic | CI |
-| active_power at 1, 10, 19 uA | <= 3.2 mW | 2.15, 2.17, 2.18 | - | - | schematic | CI |
+| conversion_typical at 1, 10, 19 uA | <= 2 % of span | 0.41, 0.00, 0.08 | - | - | schematic | CI |
+| active_power at 1, 10, 19 uA | <= 3.2 mW | 2.15, 2.18, 2.18 | - | - | schematic | CI |
 | offset, 3 sigma of 30 samples | -2 to 2 % of span | -0.03 +- 1.46 | - | - | schematic | CI |
 | decision_in_loop, worst (project) | <= 1.1 ns | 0.691 | 0.757 | 0.644 | schematic | CI |
 | powerdown_current, sequencer as routed kit cells | <= 2 uA | 0.0080 | 0.00088 | 0.391 | schematic | CI |
-| startup_any_state, error 1.5 us after the supply (project) | <= 1 % | 0.184 | 0.611 | 0.039 | schematic | CI |
-| input_tone, harmonics at -6 dBFS, 40 kHz (project) | <= -70 dBc | -72.2 | -69.4 unmet | -73.6 | schematic | CI |
-| reference_current (project) | 8.6 to 11.8 uA | 10.00 | 8.53 unmet | 11.89 unmet | schematic | CI |
+| startup_any_state, error 1.5 us after the supply (project) | <= 1 % | 0.212 | 0.693 | 0.047 | schematic | CI |
+| input_tone, harmonics at -6 dBFS, 40 kHz (project) | <= -70 dBc | -72.2 | -69.5 unmet | -73.5 | schematic | CI |
+| reference_current (project) | 8.6 to 11.8 uA | 10.00 | 8.54 unmet | 11.81 unmet | schematic | CI |
 | decision_time at +-0.5 uA, stand-in loads (project) | <= 2.1 ns | 1.29 | 1.62 | 1.20 | schematic | CI |
 | latch_loads (project) | 1 | 1 | 1 | 1 | schematic | CI |
 | reset_cycles (project) | 32 edges | 32 | 32 | 32 | logic | CI |
@@ -124,10 +125,10 @@ The limits are the specification's, except in the rows marked "project".
 | shifter_static_current (project) | <= 100 nA | 2.2 | 1.4 | 31.5 | schematic | CI |
 | span_top, ones at 20 uA (project, outside CI) | <= 0.95 | 0.895 | 1.000 unmet | 0.770 | schematic | make span_top |
 | overload_recovery, 32 cycles (project, outside CI) | <= 1 % of span | 0.977 | 0.977 | 0.977 | schematic | make overload |
-| model_sndr, -6 dBFS, 16384 samples | >= 54 dB | 54.43 | 55.86 | 53.70 unmet | model | CI |
-| model_sndr_goal (stretch) | >= 60 dB | 54.43 | 55.86 | 53.70 | model | CI |
-| input_noise, estimate from .noise (stretch) | <= 3 nA | 6.54 | 5.98 | 7.12 | model | CI |
-| agreement at 6 uA, model less transistors | -1 to 1 % of span | 0.00 | 0.49 | 0.00 | model | CI |
+| model_sndr, -6 dBFS, 16384 samples | >= 54 dB | 55.04 | 55.32 | 53.92 unmet | model | CI |
+| model_sndr_goal (stretch) | >= 60 dB | 55.04 | 55.32 | 53.92 | model | CI |
+| input_noise, estimate from .noise (stretch) | <= 3 nA | 6.46 | 5.88 | 7.03 | model | CI |
+| agreement at 6 uA, model less transistors | -1 to 1 % of span | 0.49 | 0.49 | 0.00 | model | CI |
 
 The first integrator's rows are judged on its extracted layout. Its
 dummies turn on after their switches open, at half the switch's width, and
