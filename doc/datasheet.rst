@@ -733,9 +733,9 @@ footnote.
    Output spectrum of the model at ff_hot, the corner of the lowest SNDR
    (model, blocks characterised at ff_hot with the first integrator
    extracted; ``signoff sim signoff/modulator.toml model --corner ff_hot``,
-   drawn by ``doc/plots/spectrum.py``). That run read 53.70 dB with the
-   copiers' noise and 65.58 dB without, the figures of CI. The tone reads
-   -7.57 dBFS because the DAC's range at ff_hot is 29.72 uA instead of
+   drawn by ``doc/plots/spectrum.py``). That run read 53.92 dB with the
+   copiers' noise and 62.53 dB without, the figures of CI. The tone reads
+   -7.51 dBFS because the DAC's range at ff_hot is 29.51 uA instead of
    25 uA.
 
 6.2 Wake-up
@@ -753,8 +753,8 @@ footnote.
    2 pF each, so they settle after ib_dac and ib_cmp. The narrow spike at
    the release is the power-down edge coupling through gate capacitance.
 
-In the runs of the plot (``make plots``) the bias bench reads 0.130, 0.486
-and 0.025 % at 1.5 us at tt, ss_cold and ff_hot, and ready rises 2.393 us
+In the runs of the plot (``make plots``) the bias bench reads 0.151, 0.545
+and 0.030 % at 1.5 us at tt, ss_cold and ff_hot, and ready rises 2.393 us
 after the fall of pd. The bias row of section 4.2 is read in the whole circuit, where the
 same outputs feed the real blocks.
 
