@@ -61,7 +61,8 @@ tran 2n 3.6u
 wrdata startup_pd.txt v(vdda) v(xdut.xbias.sin) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.dac_src) v(xdut.xbias.scmp) v(xdut.xint1.sdj) v(xdut.xint2.sja)
 echo "2.7e-6 3.6e-6" > startup_pd_times.txt
 
-* dip while converting, phases from two periods before the release
+* dip while converting, phases from 0.3 us plus 12 periods, on the grid of
+* the other cases and just over two periods before the release
 alterparam tramp = 0.1u
 alterparam tpd = 0.2u
 alterparam clocks = 1

@@ -3423,7 +3423,8 @@ noise, 6.55, 5.98 and 7.12 nA of input noise), and the agreement at 6 uA
 0.00, +0.49 and 0.00 % of span.
 
 The sign-off run of ``.ci/run`` on the design with the enlarged reference
-of section 2.31 read 55.04, 55.32 and 53.92 dB at tt, ss_cold and ff_hot
+of section 2.31 (model, first integrator extracted, other blocks
+schematic) read 55.04, 55.32 and 53.92 dB at tt, ss_cold and ff_hot
 (66.73, 66.17 and 62.53 dB without noise, 6.46, 5.88 and 7.03 nA of input
 noise, 6.72 nA of it the first integrator's at ff_hot), and the agreement
 at 6 uA +0.49, +0.49 and 0.00 % of span. The SNDR without noise at ff_hot
