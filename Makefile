@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIG   := signoff/modulator.toml
 CORNER   ?= tt
 JOBS     ?= 4
-BENCHES  := int1_step int1_loop int2_loop input_loop offset bias_startup \
+BENCHES  := int1_step int1_loop int2_loop input_loop offset bias_startup bias_wake \
             decision shifters wakeup convert powerdown input_tone logic flow model
 
 .PHONY: all convert overload span_top comparator_threshold dac_mismatch crossings test deps signoff times pending clean $(BENCHES)

@@ -46,7 +46,7 @@ xseq  vddd 0 clk pd bit_d int_reset ready dout sequencer_cosim
 .control
 save v(dout) v(ready) v(clk) v(phi1) v(phi2) v(vdda) v(vddd) v(xdut.bit) v(xdut.p2)
 + i(vdda) i(vddd) i(v.xclk.vphi1) i(v.xclk.vphi2) i(v.xclk.vclk)
-+ v(xdut.xbias.sin) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.dac_src) v(xdut.xbias.scmp)
++ v(xdut.xinput.sref) v(xdut.xint1.sref) v(xdut.xint2.sref) v(xdut.xdac.gp) v(xdut.ib_dac) v(xdut.xcomp.sd)
 + v(xdut.xint1.sdj) v(xdut.xint2.sja)
 echo "$&iin $&tper $&t0 $&vlogic" > convert_params.txt
 
@@ -61,19 +61,21 @@ let half = vlogic / 2
 meas tran tready when v(ready)=$&half rise=1
 let ready_us = (tready - t0) * 1e6
 echo "ready_us = $&ready_us"
-* bias outputs, each as the drop across its degeneration resistor, averaged
-* over a period 1.5 us after the release and over the last period. The first
+* bias at each consumer, as the drop across the consumer's own degeneration
+* resistor, averaged over a period 1.5 us after the release and over the
+* last period. A sink's own node follows the reference and not its gate
+* line, which settles later through the line's filter capacitor. The first
 * integrator's dump copier source stands for its copier sources: the same
 * device on the same gate line, and a net that the extraction names.
 let tbias1 = t0 + 1.5e-6 - tper / 2
 let tbias2 = t0 + 1.5e-6 + tper / 2
 let tlast = tstop - tper
 let bias_error_pct = 0
-let drop_input = v(xdut.xbias.sin)
-let drop_i1    = v(xdut.xbias.s1)
-let drop_i2    = v(xdut.xbias.s2)
-let drop_dac   = v(xdut.xbias.dac_src)
-let drop_cmp   = v(xdut.xbias.scmp)
+let drop_input = v(vdda) - v(xdut.xinput.sref)
+let drop_i1    = v(vdda) - v(xdut.xint1.sref)
+let drop_i2    = v(vdda) - v(xdut.xint2.sref)
+let drop_dac   = v(xdut.xdac.gp) - v(xdut.ib_dac)
+let drop_cmp   = v(vdda) - v(xdut.xcomp.sd)
 let drop_int1  = v(vdda) - v(xdut.xint1.sdj)
 let drop_int2  = v(vdda) - v(xdut.xint2.sja)
 foreach output input i1 i2 dac cmp int1 int2
