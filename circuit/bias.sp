@@ -22,12 +22,16 @@ cw_vbp vbp  vss  30f                                   ; est. wire
 * The leaker pulls sense low whatever state the core is in, so the kick
 * fires after a supply ramp or dip with pd low as well as after power-down.
 * Once the core runs, xpsn outruns the leaker at least 1.6 times and the
-* kick stops. The kick holds until the core is near 60 % of its current and
-* is sized for the core's 3600 um2 of gate, which it must charge in 0.5 us.
+* kick stops. The kick goes into vbn, which holds nearly all of the core's
+* 3600 um2 of gate. Into vbc it lifted the cascode first, and the current
+* that charged nbd stopped the kick through xpsn before vbn had charged.
+* xpkc lifts the cascode gate alone, so the core overshoots once and its
+* sinks pull the 2 pF gate lines down from VDDA the faster.
 xpsn   sense vbp  vdda vdda sg13_hv_pmos w=4u   l=8u   ; 2.5 uA up when saturated, 2.1 at ss_cold
 xnlk   sense pd_b vss  vss  sg13_hv_nmos w=0.45u l=100u ; 1.3 to 1.6 uA down, off in power-down
 xpkk   kick  sense vdda vdda sg13_hv_pmos w=4u   l=4u
-xpkg   vbc   pd_a kick vdda sg13_hv_pmos w=4u   l=1u
+xpkg   vbn   pd_a kick vdda sg13_hv_pmos w=4u   l=1u
+xpkc   vbc   pd_a kick vdda sg13_hv_pmos w=0.45u l=8u
 
 *------------------------------------------------------------------------------
 * Cascode gate, 5 uA

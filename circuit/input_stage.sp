@@ -28,6 +28,16 @@ xpab   vna  ib   sab  vdda sg13_hv_pmos w=2u l=4u
 xrab   vdda sab  vss  rppd w=0.5u l=240u
 xnab   vna  vna  vss  vss  sg13_hv_nmos w=0.5u l=0.53u
 xcna   vna  vss  cap_cmim w=37u l=37u                  ; 2 pF, keeps xnab's noise off the load near the clock
+* vna's 2 pF would take 0.85 us from the 2 uA of xpab alone, and the loop
+* then drains the charge that the light put on iin during the wake-up,
+* which kicks the gate line ib near 1.5 us at the slow corner. xpbs adds
+* 8 uA until vna carries half its final current in xndv's mirror.
+xpbs   bst  ib   sbs  vdda sg13_hv_pmos w=8u l=4u
+xrbs   vdda sbs  vss  rppd w=0.5u l=60u
+xnbs   vna  det  bst  vss  sg13_hv_nmos w=2u l=0.45u
+xpdt   det  ib   sdt  vdda sg13_hv_pmos w=2u l=4u
+xrdt   vdda sdt  vss  rppd w=0.5u l=240u
+xndv   det  vna  vss  vss  sg13_hv_nmos w=1u l=0.53u      ; twice xnab, so det falls at half of vna's current
 xpcb   vcn  ib   scb  vdda sg13_hv_pmos w=2u l=4u
 xrcb   vdda scb  vss  rppd w=0.5u l=240u
 xncb   vcn  vcn  rcb  vss  sg13_hv_nmos w=2u l=0.5u
@@ -81,6 +91,7 @@ xninv  pd_b pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 xpdi   iin  pd_b vdda vdda sg13_hv_pmos w=4u   l=0.45u   ; photodiode at zero bias
 xpdb   ib   pd_b vdda vdda sg13_hv_pmos w=1u   l=0.45u
 xpdg   vg   pd_b vdda vdda sg13_hv_pmos w=0.5u l=0.45u
+xpdd   det  pd_b vdda vdda sg13_hv_pmos w=0.5u l=0.45u   ; boost armed for the release
 xpda   vna  pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 xpdc   vcn  pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 xpdm   mi   pd_a vss  vss  sg13_hv_nmos w=0.5u l=0.45u

@@ -1766,7 +1766,8 @@ The reference's core pair is now four times larger (``xna`` 400/1 um,
 ``xnb`` 3200/1 um, ``xrc`` 796 um long for 10.000 uA at tt) and every bias
 sink 8/4 um. The larger core started too slowly (3.6 % off at 1.5 us at
 ss_cold on a first trial), so its kick holds until the core is near 60 %
-of its current (``xpsn`` 4/8 um, ``xpkk`` 4/4 um, ``xpkg`` 4/1 um). A
+of its current (``xpsn`` 4/8 um, ``xpkk`` 4/4 um, ``xpkg`` 4/1 um; section
+2.33 moved the kick into vbn). A
 trial on a copy of the design before the dummies of section 2.29 read
 startup_any_state 0.693 % at ss_cold, ``convert`` at 6 uA 95 and 77 ones
 at ss_cold and ff_hot as before (bias error 0.706 and 0.047 %), and the
@@ -2080,6 +2081,159 @@ its range without raising the copier's bandwidth. The diode replica does
 not give that here, since it sets x from a threshold that falls at ff_hot
 while the memory's saturation voltage rises. The rows ``int1_settling`` and
 ``model_sndr`` stay in ``signoff/pending``.
+
+2.33 Bias at the consumers after a slow, warm release
+-----------------------------------------------------
+
+The specification's bias row binds at every crossing of its supply and
+temperature ranges. The locked row reads ``convert`` at the three sign-off
+corners, and ``convert`` read each bias sink's own degeneration node,
+which follows the reference core and not the gate line that the sink
+pulls. The gate lines ib_in, ib_i1 and ib_i2 carry 2 pF to VDDA each
+(section 7.5), and the consumers' pull-ups hold them at VDDA in
+power-down, so after the release each line falls about 1.8 V and then
+settles through its consumer's degenerated diode, with a time constant
+near 0.2 us at ss and 85 C.
+
+``bench/bias_wake.sp`` wakes the analog top from power-down (both supplies
+ramped in 0.3 us through 0.1 ohm with pd high, pd released 0.2 us later,
+the phases held low, 6 uA of light) and reads each consumer's own current
+as the drop across its degeneration resistor, 1.5 us after the release,
+against the mean of the last 0.2 us of a 4.5 us run. The project row
+``bias_wake`` runs it at -40, 27 and 85 C and 3.0 and 3.6 V with the
+transistors and passives of each sign-off corner, and ``convert`` now
+reads the same five consumers (and the two copier sources that it read
+before). The following table gives the row's worst output before and
+after the changes below (``signoff sim signoff/modulator.toml
+bias_wake``, first integrator extracted, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Transistors and passives
+     - -40 C, 3.0 / 3.6 V, before (%)
+     - 27 C, before (%)
+     - 85 C, before (%)
+     - -40 C, 3.0 / 3.6 V, after (%)
+     - 27 C, after (%)
+     - 85 C, after (%)
+   * - tt
+     - 0.536 / 0.194
+     - 0.473 / 0.203
+     - 0.527 / 0.294
+     - 0.034 / 0.031
+     - 0.053 / 0.047
+     - 0.074 / 0.063
+   * - ss_cold (ss, wcs)
+     - 0.703 / 2.012
+     - 1.282 / 1.668
+     - 2.057 / 1.229
+     - 0.209 / 0.182
+     - 0.318 / 0.266
+     - 0.441 / 0.355
+   * - ff_hot (ff, bcs)
+     - 0.024 / 0.009
+     - 0.043 / 0.022
+     - 0.090 / 0.047
+     - 0.002 / 0.002
+     - 0.002 / 0.002
+     - 0.004 / 0.002
+
+A hand-run copy of the run folder at ss, 85 C and 3.0 V with a 0 V source
+in each of the bias block's five outputs read the line currents 3.85 %
+(ib_in) and 1.98 % (ib_i1) off before the changes, and within 0.03 % of
+the consumers' own figures after them (0.42 % on ib_i1). The copy is not
+committed. The row missed for two reasons.
+
+1. The reference core started late. The kick went into vbc, so it lifted
+   the cascode gate first, and the current that charged nbd, the drain of
+   the 3200 um ``xnb`` (about 2.7 pF), came through ``xpb`` and let
+   ``xpsn`` stop the kick before vbn, which holds about 6 pF of gate, had
+   charged. The core then relaxed through several partial kicks, and at
+   ss and 85 C the sinks came within 1 % of final 0.79 us after the
+   release (``bias_startup``). The kick now goes into vbn, and a small
+   device (``xpkc``, 0.45/8 um) lifts vbc alone. The core starts in one
+   kick, overshoots once to two or three times its current and settles,
+   and the overshoot pulls the 2 pF lines down from VDDA the faster.
+2. The input stage woke late. After the release the light charges iin
+   above VDDA (3.4 V at 3.0 V), since nothing sinks it until the
+   regulation loop runs, and the loop waits for vna, whose 2 pF charge
+   from the 2 uA of ``xpab`` in about 0.85 us once ib_in has settled. When
+   the loop takes over, iin falls by about 1.3 V in 0.2 us, and the
+   pedestal sources, which conducted backwards while iin was above VDDA,
+   move their channel charge onto ib_in: 11 mV on the line and 1.8 % on
+   the consumer's current for about 0.3 us. With the old core this came at
+   1.5 us at ss_cold and 3.6 V (2.01 %), and with the new core alone at
+   ss_cold, -40 C and 3.0 V (1.75 %). A boost (``xpbs``, 8 uA from the same
+   line) now charges vna through the switch ``xnbs`` until vna carries
+   half its final current in the mirror ``xndv``, which then turns the
+   switch off. In operation the switch stays off, and vna's operating
+   point and filter are unchanged (0.8516 V at ss_cold with and without
+   the boost).
+
+The trials on the core are given in the following table, as the time
+after the release at which every stand-in output of ``bias_startup`` is
+within 1 % of final, at ss, 85 C and 3.0 V with wcs passives
+(``signoff sim ... bias_startup --corner ss_cold --at temp=85``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 34
+
+   * - Start-up
+     - Within 1 % (us)
+     - Kept
+   * - kick into vbc, ``xpkk`` 4/4 um, ``xpkg`` 4/1 um (before)
+     - 1.607
+     - no
+   * - kick into vbc, ``xpkk`` and ``xpkg`` 16/1 um
+     - 1.528
+     - no, the partial kicks remain
+   * - kick into vbc, 0.1 pF on sense
+     - 1.450
+     - no, the partial kicks remain
+   * - kick into vbn alone
+     - no start
+     - no, vbc stays low and the cascode off
+   * - a detector on vbn (an NMOS copy against a PMOS leaker) driving a
+       follower kick into vbc
+     - 2.689
+     - no, the detector's node charges slowly from its leaker
+   * - kick into vbn, ``xpkc`` 1/2 um or 2/1 um
+     - 1.553
+     - no, the cascode conducts before vbn has charged
+   * - kick into vbn, ``xpkc`` 0.45/4 um
+     - 1.375
+     - no
+   * - kick into vbn, ``xpkc`` 0.45/8 um
+     - 1.246
+     - yes
+   * - kick into vbn, ``xpkc`` 0.45/16 um
+     - 1.151
+     - no, the sinks' own tail grows (within 1 % at 0.86 against 0.73 us)
+
+Over the row's 18 crossings the kept design reads 0.44 % at worst, at
+ss, 85 C and 3.0 V, on ib_i1. The reference current is unchanged to four
+figures at the three corners (10.000, 8.5419 and 11.807 uA), and so are
+the power-down current (0.0080, 0.00088 and 0.391 uA), the input stage's
+harmonics and loop overshoot and the model's parameters, save the first
+integrator's fitted offset and leak in the fourth figure. ``signoff sim``
+of the benches that wake the circuit read the following figures (first
+integrator extracted, other blocks schematic).
+
+* ``startup``: startup_any_state 0.049, 0.206 and 0.004 % at tt, ss_cold
+  and ff_hot.
+* ``convert`` at 6 uA: bias_error_pct 0.049, 0.209 and 0.028 %, read at
+  the consumers. The reading at ss_cold moved from 96 to 98 ones of 256
+  (5.35 % of span against 4.38 %), where the DAC's levels with the
+  reference 14.6 % low set about 5.1 %. With the slow start the input
+  stage drained the light's charge on iin into the integrators from about
+  1.55 to 1.8 us after the release at ss_cold, just after the release of
+  reset at 1.56 us. That charge is the likely cause of the two ones, but
+  no run isolated it. The model reads 97
+  ones from the same reset state, so the agreement at ss_cold is -0.49 %
+  of span, against +0.49 % before.
 
 3 Run time of each bench
 ========================

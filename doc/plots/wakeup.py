@@ -92,6 +92,7 @@ def draw(bias, logic, logic_corner, command_bias, command_logic, output):
         3, 1, sharex=True, figsize=(figure.WIDTH, 7.4),
         gridspec_kw={"height_ratios": (3, 2.2, 1.8)})
     stop = 3.0e-6
+    peak = 0.0
 
     for index, (corner, (time, currents, final)) in enumerate(bias.items()):
         color = f"C{index}"
@@ -101,12 +102,14 @@ def draw(bias, logic, logic_corner, command_bias, command_logic, output):
                            label=f"{corner}, ib_in, ib_i1, ib_i2")
         currents_axis.plot(us, currents[keep, 3] * 1e6, color=color, linestyle="--",
                            label=f"{corner}, ib_dac, ib_cmp")
+        # the core's overshoot, not the release's spike through gate capacitance
+        peak = max(peak, currents[keep & (time > 0.05e-6)].max() * 1e6)
         error = worst_error_pct(currents, final)
         at_check = np.interp(CHECK_TIME, time, error)
         error_axis.semilogy(us, np.maximum(error[keep], 1e-4), color=color,
                             label=f"{corner}: {at_check:.3f} % at 1.5 us")
     currents_axis.set_ylabel("Bias output (uA)")
-    currents_axis.set_ylim(-0.5, 13.5)
+    currents_axis.set_ylim(-0.5, max(13.5, 1.05 * peak))
     currents_axis.legend(loc="lower right", fontsize=7, ncol=3)
     currents_axis.set_title("Wake-up after the fall of pd: bias outputs (bias_startup) "
                             f"and sequencer (wakeup at {logic_corner})")
