@@ -185,7 +185,9 @@ The IP is specified over the conditions in the following table.
      - ns
 
 Every figure of this datasheet comes from one of the three corners in the
-following table, which are the specification's.
+following table, which are the project's sign-off corners. The
+specification's rows bind at every crossing of its supply and temperature
+ranges with typical, slow and fast transistors.
 
 .. list-table::
    :header-rows: 1
@@ -276,8 +278,9 @@ row that stands in ``signoff/pending`` (section 7).
 ------------------------
 
 The conversion of a constant input on transistors, with the sequencer
-acting, gives the figures in the following table. The error is the decoded
-mean of the 256 outputs after ready less the input, in % of the 20 uA span.
+acting, gives the figures in the following table. The error is the
+distance of the decoded mean of the 256 outputs after ready from the input,
+in % of the 20 uA span.
 
 .. list-table::
    :header-rows: 1
@@ -536,7 +539,8 @@ loop's timing, from states held near +15 and -15 uA (design notes, section
      - Unit
      - View
      - Run
-   * - First integrator, 25 uA step, error after one phase (unmet)
+   * - First integrator, DAC step of 2.5 times the reference (25 uA at tt,
+       21 uA at ss_cold, 30 uA at ff_hot), error after one phase (unmet)
      - <= 0.25
      - 0.162 (ff_hot)
      - 0.229
@@ -808,9 +812,12 @@ rows.
   off. Every window that starts 10, 6 and 2 cycles after the light's
   return at tt, ss_cold and ff_hot is within 1 % (design notes, section
   2.23). The run predates the input stage's output filter.
-* First integrator's settling (``int1_settling``): a 25 uA step from the
-  DAC that leaves copier a near its lowest current settles to 0.30 % on
-  the schematic and 0.315 % extracted at ss_cold, against 0.25 %. The
+* First integrator's settling (``int1_settling``): the DAC's step of 2.5
+  times the reference current (25 uA at tt, 21 uA at ss_cold, 30 uA at
+  ff_hot), which leaves copier a near its lowest current, settles to
+  0.30 % on the schematic and 0.315 % extracted at ss_cold, against
+  0.25 %. A 25 uA step at ss_cold takes the copier to a lower current
+  still, so it fails as well. The
   memory's time constant there is (C_ga + C_y)/gm, about 4.5 ns, and the
   sampled noise bounds gm from the other side (design notes, section
   2.30). A memory at a higher overdrive with less storage settles in time

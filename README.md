@@ -95,7 +95,7 @@ The limits are the specification's, except in the rows marked "project".
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |-----|-------|----|---------|--------|------|-----|
-| int1_settling, 25 uA DAC step, error after one phase | <= 0.25 % | 0.229 | 0.315 unmet | 0.162 | extracted | CI |
+| int1_settling, DAC step of 2.5 times the reference (25 uA at tt, 21 at ss_cold, 30 at ff_hot), error after one phase | <= 0.25 % | 0.229 | 0.315 unmet | 0.162 | extracted | CI |
 | int1_leak, state lost a cycle (worse sign) | <= 0.5 % | 0.373 | 0.322 | 0.490 | extracted | CI |
 | int1_stability, overshoot | <= 10 % | 0 | 0 | 0 | extracted | CI |
 | int2_stability, overshoot | <= 10 % | 0.15 | 0 | 0.31 | schematic | CI |
