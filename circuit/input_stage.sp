@@ -57,9 +57,9 @@ cw_iin iin  vss  50f                                     ; est. wire to the pad
 * Cascoded NMOS mirror, 12 uA units
 *------------------------------------------------------------------------------
 xnic   mi   vcn  mb   vss  sg13_hv_nmos w=40u l=0.5u   ; wide, its Vgs moves little over the span
-xnib1  mb   mi   ms1  vss  sg13_hv_nmos w=4u l=1u       ; small gates, whose charge the filter would take from mi
+xnib1  mb   mi   ms1  vss  sg13_hv_nmos w=6u l=1.5u     ; area for the offset, which the pedestal sets; gates small for the filter
 xrib1  ms1  vss  vss  rppd w=0.5u l=40u                  ; 21 k, 0.25 V at 12 uA
-xnib2  mb   mi   ms2  vss  sg13_hv_nmos w=4u l=1u
+xnib2  mb   mi   ms2  vss  sg13_hv_nmos w=6u l=1.5u
 xrib2  ms2  vss  vss  rppd w=0.5u l=40u
 
 * The outputs' gates follow mi through a 1.5 MHz low-pass. The regulation
@@ -69,16 +69,16 @@ xrib2  ms2  vss  vss  rppd w=0.5u l=40u
 * nonlinear function of the current, so it is kept small: 2 pF gave -64 dBc
 * of second harmonic at 40 kHz (design notes, section 7.5).
 xrf    mi   mo   vss  rppd w=0.5u l=385u                 ; 200 k
-xcf    mo   vss  cap_cmim w=18.3u l=18.3u                ; 0.5 pF
+xcf    mo   vss  cap_cmim w=17.4u l=17.4u                ; 0.45 pF, so mo with the 6/1.5 um gates keeps the pole it had at 0.5 pF with 4/1 um
 
 xn1c   in1  vcn  m1   vss  sg13_hv_nmos w=40u l=0.5u
-xn1b1  m1   mo   s11  vss  sg13_hv_nmos w=4u l=1u
+xn1b1  m1   mo   s11  vss  sg13_hv_nmos w=6u l=1.5u
 xr1b1  s11  vss  vss  rppd w=0.5u l=40u
-xn1b2  m1   mo   s12  vss  sg13_hv_nmos w=4u l=1u
+xn1b2  m1   mo   s12  vss  sg13_hv_nmos w=6u l=1.5u
 xr1b2  s12  vss  vss  rppd w=0.5u l=40u
 
 xn2c   in2  vcn  m2   vss  sg13_hv_nmos w=20u l=0.5u
-xn2b   m2   mo   s2   vss  sg13_hv_nmos w=4u l=1u
+xn2b   m2   mo   s2   vss  sg13_hv_nmos w=6u l=1.5u
 xr2b   s2   vss  vss  rppd w=0.5u l=40u
 cw_mi  mi   vss  20f                                     ; est. wire
 cw_mo  mo   vss  20f                                     ; est. wire

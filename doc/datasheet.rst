@@ -298,7 +298,7 @@ in % of the 20 uA span.
      - <= 6
      - 0.02 (tt)
      - 0.02
-     - 4.90 (ff_hot)
+     - 5.35 (ss_cold)
      - % span
      - schematic
      - CI
@@ -313,32 +313,32 @@ in % of the 20 uA span.
    * - Active power at 1, 10 and 19 uA, tt
      - <= 3.2
      -
-     - 2.15, 2.18, 2.18
+     - 2.15, 2.18, 2.19
      -
      - mW
      - schematic
      - CI
    * - Active power at 6 uA (not judged)
      -
-     - 1.671 (ss_cold)
-     - 2.165
-     - 2.794 (ff_hot)
+     - 1.675 (ss_cold)
+     - 2.171
+     - 2.802 (ff_hot)
      - mW
      - schematic
      - CI
    * - Offset at zero input, mean and 3 sigma of 30 samples, tt
      - -2 to 2
      -
-     - -0.03 +- 1.46
+     - 0.14 +- 1.33
      -
      - % span
      - schematic
      - CI
    * - Model less transistors at 6 uA, 256 outputs
      - -1 to 1
+     - -0.49 (ss_cold)
+     - 0.00
      - 0.00 (ff_hot)
-     - 0.49
-     - 0.49 (ss_cold)
      - % span
      - model
      - CI
@@ -351,10 +351,10 @@ The conversion rows run without mismatch. Over 30 fixed-seed mismatch
 samples at tt (``make dac_mismatch``, bias, DAC and input stage on their
 schematics) the DAC's span into the first integrator has a sigma of 0.97 %
 and the reference 0.99 %, which moves the 6 uA reading by 0.87 % of span
-at 3 sigma (sigma 0.29 %). Added to the readings above, that takes ff_hot
-to 5.77 % against the 6 % limit. With the input stage's own draws as well,
-3 sigma is 2.08 %, and ff_hot would reach about 7.0 % (design notes,
-section 2.31).
+at 3 sigma (sigma 0.29 %). Added to the readings above, that takes ss_cold
+to 6.22 %, past the 6 % limit, and ff_hot to 5.77 %. With the input stage's
+own draws as well, 3 sigma is 2.08 %, and ss_cold would reach about 7.4 %
+(design notes, sections 2.31 and 2.33).
 
 4.2 Wake-up, power-down and reference
 -------------------------------------
@@ -382,19 +382,28 @@ following table. Section 6.2 shows the wake-up.
      - us
      - schematic
      - CI
-   * - Bias outputs 1.5 us after release, error from final
+   * - Bias at each consumer 1.5 us after release, error from final
      - <= 1
-     - 0.047 (ff_hot)
-     - 0.214
-     - 0.706 (ss_cold)
+     - 0.028 (ff_hot)
+     - 0.049
+     - 0.209 (ss_cold)
+     - %
+     - schematic
+     - CI
+   * - The same at -40, 27 and 85 C and 3.0 and 3.6 V, phases held low
+       (project)
+     - <= 1
+     - 0.002 (ff_hot)
+     - 0.053 (27 C, 3.0 V)
+     - 0.441 (ss_cold, 85 C, 3.0 V)
      - %
      - schematic
      - CI
    * - Bias 1.5 us after the supplies return, error from final (project)
      - <= 1
-     - 0.047 (ff_hot)
-     - 0.212
-     - 0.693 (ss_cold)
+     - 0.004 (ff_hot)
+     - 0.049
+     - 0.206 (ss_cold)
      - %
      - schematic
      - CI
@@ -433,7 +442,12 @@ following table. Section 6.2 shows the wake-up.
 
 The whole-circuit rows (ready, bias and power-down current) run the
 sequencer's RTL in d_cosim, and the power-down current includes the
-sequencer as routed kit cells.
+sequencer as routed kit cells. The bias rows read each consumer's own
+current, the drop across its degeneration resistor, because the gate lines
+of ib_in, ib_i1 and ib_i2 carry 2 pF each and settle after the sinks that
+pull them. The second row takes each corner's transistors and passives to
+both ends of the supply and temperature ranges, where slow transistors
+start the reference latest when warm (design notes, section 2.33).
 
 4.3 Blocks
 ----------
@@ -471,17 +485,17 @@ that of a small step while the loop samples.
      - CI
    * - Input stage regulation loop, overshoot at 0 and 19 uA
      - <= 10
-     - 1.74 (ss_cold)
-     - 3.06
-     - 5.59 (ff_hot)
+     - 1.83 (ss_cold)
+     - 2.85
+     - 5.31 (ff_hot)
      - %
      - schematic
      - CI
-   * - Input stage harmonics, -6 dBFS at 40 kHz (project, unmet)
+   * - Input stage harmonics, -6 dBFS at 40 kHz (project)
      - <= -70
-     - -73.5 (ff_hot)
-     - -72.2
-     - -69.5 (ss_cold)
+     - -72.6 (ff_hot)
+     - -72.0
+     - -70.05 (ss_cold)
      - dBc
      - schematic
      - CI
@@ -584,38 +598,44 @@ out the photodiode's shot noise.
      - Unit
      - View
      - Run
-   * - SNDR in 160 kHz (unmet)
+   * - SNDR in 160 kHz
      - >= 54
-     - 53.92 (ff_hot)
-     - 55.04
-     - 55.32 (ss_cold)
+     - 54.34 (ff_hot)
+     - 54.94
+     - 55.72 (ss_cold)
      - dB
      - model
      - CI
    * - SNDR goal (stretch, missed)
      - >= 60
-     - 53.92 (ff_hot)
-     - 55.04
-     - 55.32 (ss_cold)
+     - 54.34 (ff_hot)
+     - 54.94
+     - 55.72 (ss_cold)
      - dB
      - model
      - CI
    * - SNDR without noise (not judged)
      -
-     - 62.53 (ff_hot)
-     - 66.73
-     - 66.73 (tt)
+     - 64.62 (ff_hot)
+     - 66.24
+     - 67.25 (ss_cold)
      - dB
      - model
      - CI
    * - Input-referred noise in 160 kHz, estimate (stretch, missed)
      - <= 3
-     - 5.88 (ss_cold)
-     - 6.46
-     - 7.03 (ff_hot)
+     - 5.82 (ss_cold)
+     - 6.40
+     - 6.96 (ff_hot)
      - nA
      - model
      - CI
+
+At ff_hot the SNDR lies 0.34 dB above the limit. The noise estimate with
+the quantisation noise sets about 53.6 to 53.9 dB there, and the figure of
+one fixed-seed record of 16384 outputs moves by about 0.4 dB with any
+change of the loop, so the row is met by this record and not by a margin
+of the design (design notes, section 7.8).
 
 4.5 Sequencer
 -------------
@@ -689,9 +709,9 @@ summing node are positive when sourced.
      - 9.610 / -1.067
      - 13.283 / -1.475
    * - offset1 / offset2 (nA)
-     - -18.7 / 5.0
-     - -17.4 / 4.8
-     - -3.6 / 9.3
+     - -19.1 / 5.0
+     - -16.7 / 4.5
+     - -3.7 / 9.3
    * - leak1 / leak2, a cycle (%), fit uncertain by about 0.4 %
      - 0.55 / -0.07
      - 0.25 / -0.10
@@ -754,13 +774,15 @@ footnote.
    pd, int_reset and ready of the sequencer (RTL in d_cosim; ``signoff sim
    signoff/modulator.toml wakeup --corner tt``), drawn by
    ``doc/plots/wakeup.py``. The gate lines of ib_in, ib_i1 and ib_i2 carry
-   2 pF each, so they settle after ib_dac and ib_cmp. The narrow spike at
-   the release is the power-down edge coupling through gate capacitance.
+   2 pF each, so they settle after ib_dac and ib_cmp. The reference core
+   overshoots once after its kick, to about twice its current, which pulls
+   those lines down from VDDA the faster. The narrow spike at the release
+   is the power-down edge coupling through gate capacitance.
 
-In the runs of the plot (``make plots``) the bias bench reads 0.151, 0.545
-and 0.030 % at 1.5 us at tt, ss_cold and ff_hot, and ready rises 2.393 us
-after the fall of pd. The bias row of section 4.2 is read in the whole circuit, where the
-same outputs feed the real blocks.
+In the runs of the plot (``make plots``) the bias bench reads 0.029, 0.150
+and 0.002 % at 1.5 us at tt, ss_cold and ff_hot, and ready rises 2.393 us
+after the fall of pd. The bias rows of section 4.2 are read at the real
+consumers, in the whole circuit.
 
 6.3 First integrator step
 -------------------------
@@ -802,9 +824,6 @@ rows.
 * Reference current (``reference_current``): 8.54 uA at ss_cold and
   11.81 uA at ff_hot against the project's 8.6 to 11.8 uA, set by the rsil
   sheet spread of +-14 %.
-* Input stage harmonics (``input_tone``): -69.5 dBc at ss_cold against the
-  project's -70 dBc. The input mirror's output filter, which the model's
-  SNDR needs, costs about 3 dB there (design notes, section 7.5).
 * Recovery from a 30 uA overload (``overload_recovery``, make overload):
   the 128 outputs after 32 cycles of recovery read 0.977 % of span from
   the run without overload at every corner (limit 1 %). That figure is one
@@ -823,17 +842,14 @@ rows.
   2.30). A memory at a higher overdrive with less storage settles in time
   at the same noise, but its leak at ff_hot misses 0.5 % once drawn
   (section 2.32).
-* Model SNDR at ff_hot (``model_sndr``): 53.92 dB against 54 dB. The
-  first integrator's sampled noise, 6.7 of 7.0 nA input-referred, sets about
-  53.6 dB with the quantisation noise, and one record's figure moves by
-  about 0.4 dB with the loop (design notes, section 7.8).
-* Conversion under mismatch (``conversion_mismatch``): with the input
-  stage's own draws, 3 sigma moves the 6 uA reading by 2.08 % of span,
-  which would take ff_hot to about 7.0 % (section 4.1).
+* Conversion under mismatch (``conversion_mismatch``): the DAC's levels
+  alone, at 3 sigma, would take the 6 uA reading at ss_cold to 6.22 % of
+  span, and with the input stage's own draws 3 sigma is 2.08 %, which
+  would take ss_cold to about 7.4 % (section 4.1).
 * Sign-off time (``signoff_time``): 75 minutes on eight cores against an
   aim of 50, and 419 CPU-minutes of analysis against 250 (design notes,
   section 3).
-* Model SNDR goal and input noise (stretch rows): 53.9 to 55.3 dB against
+* Model SNDR goal and input noise (stretch rows): 54.6 to 55.9 dB against
   60 dB, and 5.9 to 7.0 nA against 3 nA. The first integrator's own
   devices set the noise.
 

@@ -42,6 +42,18 @@ x above its own saturation voltage at the top of its range. Section 2.16
 gives both margins. The input stage's mirror outputs, the DAC outputs and
 the first integrator's output copy all meet the integrators at that level.
 
+1.3 Wake-up of the bias lines and the input stage
+-------------------------------------------------
+
+The plan budgets 1.0 us for the bias after the release. The gate lines
+that carry the reference's filter (2 pF each, section 7.5) settle with a
+time constant near 0.2 us at ss and 85 C, and the input stage's regulation
+loop waits for its own 2 pF on vna. The reference's start-up therefore
+kicks the core's large NMOS gate directly, and the input stage charges vna
+with an 8 uA boost at wake-up. The bias at the consumers is within 1 % of
+final 1.5 us after the release at every crossing of the supply and
+temperature ranges (section 2.33).
+
 2 Failures met and their fixes
 ==============================
 
@@ -2079,8 +2091,9 @@ copier, the settling row at ss_cold and the leak row at ff_hot are met
 together only if x at ff_hot holds the memory in saturation at the top of
 its range without raising the copier's bandwidth. The diode replica does
 not give that here, since it sets x from a threshold that falls at ff_hot
-while the memory's saturation voltage rises. The rows ``int1_settling`` and
-``model_sndr`` stay in ``signoff/pending``.
+while the memory's saturation voltage rises. The row ``int1_settling``
+stays in ``signoff/pending``, and ``model_sndr`` stayed there until the
+start-up of section 2.33 (section 7.8).
 
 2.33 Bias at the consumers after a slow, warm release
 -----------------------------------------------------
@@ -2234,6 +2247,124 @@ integrator extracted, other blocks schematic).
   no run isolated it. The model reads 97
   ones from the same reset state, so the agreement at ss_cold is -0.49 %
   of span, against +0.49 % before.
+
+2.34 The offset row's draws and the input mirror
+------------------------------------------------
+
+The kit draws its mismatch as one Gaussian number for each device
+instance, in the order of the netlist, so that a device added ahead of
+others gives every later device another draw. The nine devices that
+section 2.33 added to the bias block and the input stage so changed the 30
+fixed-seed samples of the ``offset`` row, and the sign-off run of
+``.ci/run`` on that design read 3 sigma of 2.215 % of span (mean 0.206 %,
+sigma 0.670 %) against the limit of 2 %, where the run before it had read
+-0.03 +- 1.46 %. A hand-run pair separated the draws from the circuit: the
+design before section 2.33 with nine devices of no effect, tied off at the
+same places in the netlists, read its first six samples within 0.02 % of
+span of the new design's (0.676, -0.909, -0.103, -0.007, 0.558 and
+-0.087 % against 0.677, -0.906, -0.108, -0.029, 0.564 and -0.108 %). The
+start-up does not move the offset, and the passing figure before had been
+one set of draws from a spread that reaches past the limit.
+
+Mismatch in one block at a time (the other blocks without mismatch, the
+first eight samples, tt) gave the following sigma of the offset: input
+stage 0.42 %, DAC 0.11 %, first integrator 0.07 %, second integrator
+0.004 % and bias 0.001 % of span. Within the input stage, mismatch in the
+mirror's transistors alone read 0.65, 0.54, -0.10, -0.09, -0.15 and
+-1.17 % in the first six samples, and the mirror's resistors, the
+pedestal and its removal together less than 0.05 %. At zero input the
+mirror carries only the 4 uA pedestal, whose copies are then removed, so
+the mirror's own error of gain on the pedestal is the offset.
+
+The mirror's area is the lever, and two rows bound it. The outputs' gates
+sit behind the filter of section 7.5, so larger gates cost ``input_tone``
+its linearity, and they load mo, whose pole with the 200 kohm sets how
+long a kick from the summing node takes to die away: ``int1_step`` reads
+that tail as settling and as leak of the first integrator. The trials
+are given in the following table, all devices of the mirror at the size
+named unless noted. The first row is the sign-off run of ``.ci/run`` on
+the design of section 2.33, the others ``signoff sim`` (schematic blocks,
+first integrator extracted); settling and leak at tt / ff_hot, where they
+hold, in %, and the offset as mean and 3 sigma in % of span.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 20 13 13 13 13
+
+   * - Mirror, filter capacitor
+     - input_tone, tt / ss_cold / ff_hot (dBc)
+     - int1 settling
+     - int1 leak
+     - offset
+     - Kept
+   * - 4/1 um, 0.5 pF
+     - -72.2 / -69.5 / -73.5
+     - 0.229 / 0.162
+     - 0.372 / 0.490
+     - 0.21 +- 2.01
+     - no, the offset
+   * - 6/1.5 um, 0.5 pF
+     - -71.7 / -69.9 / -72.3
+     - 0.257 / 0.177
+     - 0.391 / 0.507
+     - 0.14 +- 1.33
+     - no, both rows of ``int1_step`` at tt or ff_hot
+   * - 6/1.5 um, 0.45 pF
+     - -72.0 / -70.1 / -72.6
+     - 0.233 / 0.168
+     - 0.362 / 0.484
+     - 0.14 +- 1.33 (0.5 pF)
+     - yes
+   * - 5/1.25 um, 0.5 pF
+     - not run
+     - 0.240 / 0.169
+     - 0.381 / 0.497
+     - not finished
+     - no, the leak's margin at ff_hot
+   * - 8/2 um, 0.5 pF
+     - -70.2 / -69.5 / -70.6
+     - not run
+     - not run
+     - not run
+     - no, the tone's margin at tt and ff_hot
+   * - 4/2.25 um, 0.5 pF
+     - not run
+     - 0.308 / 0.247
+     - 0.407 / 0.523
+     - not run
+     - no
+   * - 6/1.5 um on mi's side, 4/1 um outputs, 0.5 pF
+     - not run
+     - 0.154 / 0.107
+     - 0.684 / 1.118
+     - not run
+     - no, the leak; the lengths differ across the mirror
+   * - 4/1 um with 31.5 kohm degeneration, 0.5 pF
+     - not run
+     - 5.30 / 1.00
+     - 0.401 / 0.513
+     - not run
+     - no; why the settling failed was not analysed
+
+Each of the 30 samples with 6/1.5 um devices read about 0.65 times its
+figure with 4/1 um, as the square root of the area ratio gives. The kept
+design takes the filter's capacitor from 0.5 to 0.45 pF, so that mo with
+the larger gates carries about the capacitance that it did, and
+``int1_step``'s settling reads within 0.006 % of its figures before and
+its leak up to 0.019 % lower. ``input_tone`` reads 0.6 dB better than with
+4/1 um at ss_cold (-70.05 against -69.46 dBc), which meets the row by 0.05
+dB, and 0.2 and 0.9 dB worse at tt and ff_hot, the input stage's loop
+overshoot at ff_hot 5.31 % against 5.59 %, and the model 54.94, 55.72 and
+54.34 dB at tt, ss_cold and ff_hot against 54.83, 55.93 and 54.56 dB
+(``signoff sim`` of ``input_loop``, ``input_tone`` and ``model``).
+``int1_step`` at ss_cold reads 0.315 % of settling and 0.303 % of leak
+against 0.315 and 0.322 % before.
+
+``make dac_mismatch`` (30 samples at tt) on the design before and after,
+with the same draws, gave the input stage's output at 6 uA a sigma of
+3.04 % with 4/1 um and 1.99 % with 6/1.5 um, and the 6 uA reading a
+3 sigma of 2.71 and 1.80 % of span together with the DAC's levels, whose
+draws alone give 0.77 % (``conversion_mismatch`` in ``signoff/pending``).
 
 3 Run time of each bench
 ========================
@@ -3398,7 +3529,8 @@ The design now keeps noise near the clock away from the integrators:
 1. vna, the amplifier load's gate, carries 2 pF instead of 0.15 pF, so
    ``xnab``, ``xpab`` and ``xrab`` no longer reach the load near the clock.
 2. The input mirror's outputs take their gates from mi through a low-pass
-   of 200 kohm and 0.5 pF, near 1.5 MHz with the gates. Its resistor's own
+   of 200 kohm and 0.5 pF (0.45 pF with the larger gates of section
+   2.34), near 1.5 MHz with the gates. Its resistor's own
    noise adds about 1 nA in the band.
 3. Each consumer's gate line of the reference (ib_in, ib_i1, ib_i2) is held
    to VDDA by 2 pF in the bias block, about a 2 MHz corner with the
@@ -3462,6 +3594,14 @@ SNDR in dB; the mirror's devices 8/2 um unless noted).
    * - the same, input stage of section 2.28 (sign-off run of section 7.4)
      - -72.2 / -69.4 / -73.6
      - 55.0 / 55.2 / 54.1
+     - no, the offset row's draws (section 2.34)
+   * - 200 kohm, 0.5 pF, mirror 6/1.5 um, start-up of section 2.33
+     - -71.7 / -69.9 / -72.3
+     - 55.0 / 55.7 / 54.4
+     - no, the first integrator's settling and leak (section 2.34)
+   * - 200 kohm, 0.45 pF, mirror 6/1.5 um, start-up of section 2.33
+     - -72.0 / -70.1 / -72.6
+     - 54.9 / 55.7 / 54.3
      - yes
 
 Three more changes were tried and dropped. Storage capacitors 1.5 times
@@ -3475,10 +3615,11 @@ and of the DAC's units took the estimate down by only 0.4 dB together, and
 source degeneration of ``xnal`` (15 kohm) raised the input stage's share
 from 21 to 25 nA a sample at ff_hot, through the resistor's own noise.
 
-The kept filter meets ``model_sndr`` at every corner, but ``input_tone``
-reads -69.4 dBc at ss_cold against the project's -70 dBc, where the input
-stage without the filter already read -72.1 dBc. That row stands in
-``signoff/pending``. Its distortion, 1.2 nA of second harmonic at the
+The kept filter meets ``model_sndr`` at every corner, and ``input_tone``
+reads -70.05 dBc at ss_cold against the project's -70 dBc with the
+mirror and capacitor of section 2.34, where the input stage without the
+filter already read -72.1 dBc; the row is met by 0.05 dB, with no margin
+of the design. Its distortion, 1.2 nA of second harmonic at the
 -6 dBFS tone, would take the model's 55.6 dB at ss_cold to about 55.4 dB
 if the model carried it, which it does not. A wider margin on both rows
 needs less of the first integrator's own noise, which means a larger
@@ -3567,9 +3708,9 @@ band, so its noise power is known to about 9 % (0.4 dB) for one seed, and
 any change of the loop moves the fixed-seed figure by that much. The
 54.14 dB of the previous sign-off lay inside that spread. With 66 uA
 copier sources (section 2.30) the same run read 53.86 dB and 7.34 nA. The
-row stays in ``signoff/pending`` until the first integrator's sampled
-noise comes down, which the settling row of section 2.30 bounds from the
-other side.
+row stood in ``signoff/pending`` on that design. The first integrator's
+sampled noise sets its margin, and the settling row of section 2.30
+bounds that noise from the other side.
 
 The sign-off run of ``.ci/run`` on this design read 54.43, 55.86 and
 53.70 dB at tt, ss_cold and ff_hot (65.52, 66.69 and 65.58 dB without
@@ -3585,6 +3726,23 @@ at 6 uA +0.49, +0.49 and 0.00 % of span. The SNDR without noise at ff_hot
 fell by 3 dB with the new reference, and why was not analysed. The input
 filter's planted bypass read 48.58 dB at ff_hot in the same run, but the
 row already fails on the clean design, so the sign-off counts no catch.
+
+With the start-up of section 2.33, ``signoff sim`` of ``model`` at
+ff_hot on the design before that section and on that one gave the same
+characterised parameters to four figures, save the first integrator's
+fitted offset (-3.55 and -3.68 nA) and leak (0.3800 and 0.3785 %), and
+these alone moved the figure without noise from 62.53 to 65.03 dB. The
+loop's pattern at the tone is that sensitive to its balance, and the 3 dB
+fall with the enlarged reference was likely of the same kind, though that
+was not run apart. With the input mirror of section 2.34 as well, the
+sign-off run of ``.ci/run`` (model, first integrator extracted, other
+blocks schematic) read 54.94, 55.72 and 54.34 dB at tt, ss_cold and
+ff_hot (66.24, 67.25 and 64.62 dB without noise, 6.40, 5.82 and 6.96 nA
+of input noise). The row is met at ff_hot by 0.34 dB, about 0.5 dB above
+the 53.6 to 53.9 dB that the noise and the quantisation set and inside
+the record's spread, so it is met by this record and not by a margin of
+the design. It has left ``signoff/pending``, and the planted bypass of
+the input filter is run against it.
 
 8 Planted fault in the comparator's power-down
 ==============================================

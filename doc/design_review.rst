@@ -116,8 +116,9 @@ run.
      - An offset total of 1.85% of span fails a 30-sample 3 sigma estimate
        one time in five.
      - Medium
-     - Random 3 sigma held under 1.25% of span by design.
-     - ``offset`` (30 mismatch samples): mean -0.07% and 3 sigma 1.00% of
+     - Random 3 sigma held inside the limit by the input mirror's area,
+       which sets most of it (design notes, section 2.34).
+     - ``offset`` (30 mismatch samples): mean 0.14% and 3 sigma 1.33% of
        span at tt on the schematic.
 
 2 Second reading of the plan
@@ -391,9 +392,10 @@ that it guards.
      - ``make dac_mismatch`` runs the DAC's levels in 30 mismatch samples
        at tt. With the first core, 3 sigma moved the 6 uA reading by
        1.35 % of span, which would take ff_hot to 6.25 %. The core pair is
-       now four times larger and every bias sink 8/4 um: 0.87 %, ff_hot
-       5.77 %. The input stage's own draws still take 3 sigma to 2.08 %
-       (design notes, section 2.31).
+       now four times larger and every bias sink 8/4 um: 0.77 % with the
+       present draws. The input stage's own draws take 3 sigma to 1.80 %
+       with its mirror at 6/1.5 um, 2.71 % at 4/1 um (design notes,
+       sections 2.31 and 2.34).
      - ``make dac_mismatch`` (outside CI); ``conversion_mismatch`` in
        ``signoff/pending``.
    * - G5
@@ -424,3 +426,26 @@ that it guards.
        at tt, ss_cold and ff_hot on the planted copy against 0.0080,
        0.00088 and 0.391 uA on the design (``signoff sim``); the faults
        check in CI.
+
+5 Bias at the crossings of the ranges
+=====================================
+
+The following finding came from a run at a crossing of the specification's
+supply and temperature ranges that no sign-off corner covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Slow transistors, 85 C, 3.0 V: consumers' bias 2.06 % off at 1.5 us
+       (``signoff sim``).
+     - High
+     - Kick into vbn; vna boost in the input stage (design notes, section
+       2.33).
+     - Project row ``bias_wake``, 18 crossings: 0.44 % at worst.

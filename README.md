@@ -75,8 +75,8 @@ simulates it extracted from its layout. The other blocks are simulated on
 their schematics with estimated wire loads. The table gives each row's
 figures, the view of the block that the row names, and the run that made
 them. "CI" is `signoff run signoff/modulator.toml` as `.ci/run` called it on
-a clean clone of the commit that merged the trials of the higher-overdrive
-copier, with the enlarged reference (design notes, sections 2.29 to 2.32
+a clean clone of the commit that set the reference's kick into vbn and
+the input stage's wake-up boost (design notes, sections 2.29 to 2.33
 and 3); "make" is the named make target outside CI on the
 netlists that the row gives, on earlier commits whose input stage differs
 (design notes, sections 2.19 and 2.23). A dash is a corner at which the row
@@ -99,17 +99,18 @@ The limits are the specification's, except in the rows marked "project".
 | int1_leak, state lost a cycle (worse sign) | <= 0.5 % | 0.373 | 0.322 | 0.490 | extracted | CI |
 | int1_stability, overshoot | <= 10 % | 0 | 0 | 0 | extracted | CI |
 | int2_stability, overshoot | <= 10 % | 0.15 | 0 | 0.31 | schematic | CI |
-| input_stability, overshoot (0 and 19 uA) | <= 10 % | 3.06 | 1.74 | 5.59 | schematic | CI |
-| bias_startup, error 1.5 us after release | <= 1 % | 0.214 | 0.706 | 0.047 | schematic | CI |
+| input_stability, overshoot (0 and 19 uA) | <= 10 % | 2.85 | 1.83 | 5.31 | schematic | CI |
+| bias_startup, each consumer 1.5 us after release | <= 1 % | 0.049 | 0.209 | 0.028 | schematic | CI |
+| bias_wake, the same at -40, 27, 85 C and 3.0, 3.6 V, worst (project) | <= 1 % | 0.074 | 0.441 | 0.004 | schematic | CI |
 | ready_time | <= 2.4 us | 2.39308 | 2.39311 | 2.39307 | schematic | CI |
-| conversion at 6 uA | <= 6 % of span | 0.02 | 4.38 | 4.90 | schematic | CI |
+| conversion at 6 uA | <= 6 % of span | 0.02 | 5.35 | 4.90 | schematic | CI |
 | conversion_typical at 1, 10, 19 uA | <= 2 % of span | 0.41, 0.00, 0.08 | - | - | schematic | CI |
-| active_power at 1, 10, 19 uA | <= 3.2 mW | 2.15, 2.18, 2.18 | - | - | schematic | CI |
-| offset, 3 sigma of 30 samples | -2 to 2 % of span | -0.03 +- 1.46 | - | - | schematic | CI |
+| active_power at 1, 10, 19 uA | <= 3.2 mW | 2.15, 2.18, 2.19 | - | - | schematic | CI |
+| offset, 3 sigma of 30 samples | -2 to 2 % of span | 0.14 +- 1.33 | - | - | schematic | CI |
 | decision_in_loop, worst (project) | <= 1.1 ns | 0.691 | 0.757 | 0.644 | schematic | CI |
 | powerdown_current, sequencer as routed kit cells | <= 2 uA | 0.0080 | 0.00088 | 0.391 | schematic | CI |
-| startup_any_state, error 1.5 us after the supply (project) | <= 1 % | 0.212 | 0.693 | 0.047 | schematic | CI |
-| input_tone, harmonics at -6 dBFS, 40 kHz (project) | <= -70 dBc | -72.2 | -69.5 unmet | -73.5 | schematic | CI |
+| startup_any_state, error 1.5 us after the supply (project) | <= 1 % | 0.049 | 0.206 | 0.004 | schematic | CI |
+| input_tone, harmonics at -6 dBFS, 40 kHz (project) | <= -70 dBc | -72.0 | -70.05 | -72.6 | schematic | CI |
 | reference_current (project) | 8.6 to 11.8 uA | 10.00 | 8.54 unmet | 11.81 unmet | schematic | CI |
 | decision_time at +-0.5 uA, stand-in loads (project) | <= 2.1 ns | 1.29 | 1.62 | 1.20 | schematic | CI |
 | latch_loads (project) | 1 | 1 | 1 | 1 | schematic | CI |
@@ -125,16 +126,17 @@ The limits are the specification's, except in the rows marked "project".
 | shifter_static_current (project) | <= 100 nA | 2.2 | 1.4 | 31.5 | schematic | CI |
 | span_top, ones at 20 uA (project, outside CI) | <= 0.95 | 0.895 | 1.000 unmet | 0.770 | schematic | make span_top |
 | overload_recovery, 32 cycles (project, outside CI) | <= 1 % of span | 0.977 | 0.977 | 0.977 | schematic | make overload |
-| model_sndr, -6 dBFS, 16384 samples | >= 54 dB | 55.04 | 55.32 | 53.92 unmet | model | CI |
-| model_sndr_goal (stretch) | >= 60 dB | 55.04 | 55.32 | 53.92 | model | CI |
-| input_noise, estimate from .noise (stretch) | <= 3 nA | 6.46 | 5.88 | 7.03 | model | CI |
-| agreement at 6 uA, model less transistors | -1 to 1 % of span | 0.49 | 0.49 | 0.00 | model | CI |
+| model_sndr, -6 dBFS, 16384 samples | >= 54 dB | 54.94 | 55.72 | 54.34 | model | CI |
+| model_sndr_goal (stretch) | >= 60 dB | 54.94 | 55.72 | 54.34 | model | CI |
+| input_noise, estimate from .noise (stretch) | <= 3 nA | 6.40 | 5.82 | 6.96 | model | CI |
+| agreement at 6 uA, model less transistors | -1 to 1 % of span | 0.00 | -0.49 | 0.00 | model | CI |
 
 The first integrator's rows are judged on its extracted layout. Its
 dummies turn on after their switches open, at half the switch's width, and
 on its schematic the same bench reads a leak of 0.196, 0.194 and 0.279 %
 and a settling error of 0.185, 0.302 and 0.132 % at tt, ss_cold and ff_hot
-(`signoff sim --schematic`, design notes, sections 2.29 and 2.30). The
+(`signoff sim --schematic` on the design of design notes, sections 2.29
+and 2.30, whose input stage differs). The
 settling row's step comes from the DAC at the loop's timing, and the step
 that leaves a copier near its lowest current misses 0.25 % at ss_cold on
 both views. The span above the DAC's top level at ss_cold (near
@@ -146,7 +148,9 @@ The model rows come from the `model` bench, which characterises the blocks
 at 10 uA and runs the model with each copier's sampled noise for 16384
 samples of a -6 dBFS tone. The input-referred noise is an estimate from
 .noise with the phases frozen, since ngspice has no periodic noise
-analysis (design notes, sections 7.3 to 7.5).
+analysis (design notes, sections 7.3 to 7.5). At ff_hot the SNDR lies
+0.34 dB above its limit, inside the spread of one fixed-seed record, so the
+row is met by the record and not by a margin of the design (section 7.8).
 
 Rows not yet met or not yet built are listed in `signoff/pending`.
 
