@@ -296,8 +296,8 @@ in % of the 20 uA span.
      - Run
    * - Conversion error at 6 uA
      - <= 6
-     - 0.02 (tt)
-     - 0.02
+     - 0.51 (tt)
+     - 0.51
      - 5.35 (ss_cold)
      - % span
      - schematic
@@ -337,24 +337,27 @@ in % of the 20 uA span.
    * - Model less transistors at 6 uA, 256 outputs
      - -1 to 1
      - -0.49 (ss_cold)
-     - 0.00
-     - 0.00 (ff_hot)
+     - 0.98
+     - 0.98 (tt)
      - % span
      - model
      - CI
 
 The error at 6 uA at ss_cold and ff_hot comes from the DAC's levels, which
 follow the reference current (section 4.2). One output in 256 is 0.49 % of
-span, so the agreement row resolves no finer than that.
+span, so the agreement row resolves no finer than that. At tt the model
+reads two outputs more than the circuit (88 against 86 ones), which is
+inside the row's 1 % by 0.02 % of span.
 
 The conversion rows run without mismatch. Over 30 fixed-seed mismatch
 samples at tt (``make dac_mismatch``, bias, DAC and input stage on their
-schematics) the DAC's span into the first integrator has a sigma of 0.97 %
-and the reference 0.99 %, which moves the 6 uA reading by 0.87 % of span
-at 3 sigma (sigma 0.29 %). Added to the readings above, that takes ss_cold
-to 6.22 %, past the 6 % limit, and ff_hot to 5.77 %. With the input stage's
-own draws as well, 3 sigma is 2.08 %, and ss_cold would reach about 7.4 %
-(design notes, sections 2.31 and 2.33).
+schematics, first integrator extracted) the DAC's span into the first
+integrator has a sigma of 0.84 % and the reference 0.86 %, which moves the
+6 uA reading by 0.77 % of span at 3 sigma (sigma 0.26 %). Added to the
+readings above, that takes ss_cold to 6.12 %, past the 6 % limit, and
+ff_hot to 5.67 %. With the input stage's own draws as well (its output at
+6 uA, sigma 1.99 %), 3 sigma is 1.80 %, and ss_cold would reach about
+7.2 % (design notes, sections 2.31 and 2.34).
 
 4.2 Wake-up, power-down and reference
 -------------------------------------
@@ -384,9 +387,9 @@ following table. Section 6.2 shows the wake-up.
      - CI
    * - Bias at each consumer 1.5 us after release, error from final
      - <= 1
-     - 0.028 (ff_hot)
+     - 0.029 (ff_hot)
      - 0.049
-     - 0.209 (ss_cold)
+     - 0.210 (ss_cold)
      - %
      - schematic
      - CI
@@ -478,7 +481,7 @@ that of a small step while the loop samples.
    * - Second integrator copier loop, overshoot
      - <= 10
      - 0 (ss_cold)
-     - 0.15
+     - 0.16
      - 0.31 (ff_hot)
      - %
      - schematic
@@ -556,22 +559,23 @@ loop's timing, from states held near +15 and -15 uA (design notes, section
    * - First integrator, DAC step of 2.5 times the reference (25 uA at tt,
        21 uA at ss_cold, 30 uA at ff_hot), error after one phase (unmet)
      - <= 0.25
-     - 0.162 (ff_hot)
-     - 0.229
+     - 0.168 (ff_hot)
+     - 0.233
      - 0.315 (ss_cold)
      - %
      - extracted
      - CI
    * - First integrator, state lost a cycle
      - <= 0.5
-     - 0.322 (ss_cold)
-     - 0.373
-     - 0.490 (ff_hot)
+     - 0.303 (ss_cold)
+     - 0.362
+     - 0.484 (ff_hot)
      - %
      - extracted
      - CI
 
-On the schematic (``signoff sim --schematic``) the same bench reads a
+On the schematic (``signoff sim --schematic``, on the design of design
+notes section 2.29, whose input stage differs) the same bench reads a
 settling error of 0.185, 0.302 and 0.132 % and a leak of 0.196, 0.194 and
 0.279 % at tt, ss_cold and ff_hot. The extracted leak at ff_hot reads
 0.397 % with y's wiring capacitance halved and 0.695 % with it doubled
@@ -757,8 +761,8 @@ footnote.
    Output spectrum of the model at ff_hot, the corner of the lowest SNDR
    (model, blocks characterised at ff_hot with the first integrator
    extracted; ``signoff sim signoff/modulator.toml model --corner ff_hot``,
-   drawn by ``doc/plots/spectrum.py``). That run read 53.92 dB with the
-   copiers' noise and 62.53 dB without, the figures of CI. The tone reads
+   drawn by ``doc/plots/spectrum.py``). That run read 54.34 dB with the
+   copiers' noise and 64.62 dB without, the figures of CI. The tone reads
    -7.51 dBFS because the DAC's range at ff_hot is 29.51 uA instead of
    25 uA.
 
@@ -834,7 +838,8 @@ rows.
 * First integrator's settling (``int1_settling``): the DAC's step of 2.5
   times the reference current (25 uA at tt, 21 uA at ss_cold, 30 uA at
   ff_hot), which leaves copier a near its lowest current, settles to
-  0.30 % on the schematic and 0.315 % extracted at ss_cold, against
+  0.315 % extracted at ss_cold (0.30 % on the schematic of an earlier
+  input stage), against
   0.25 %. A 25 uA step at ss_cold takes the copier to a lower current
   still, so it fails as well. The
   memory's time constant there is (C_ga + C_y)/gm, about 4.5 ns, and the
@@ -843,14 +848,14 @@ rows.
   at the same noise, but its leak at ff_hot misses 0.5 % once drawn
   (section 2.32).
 * Conversion under mismatch (``conversion_mismatch``): the DAC's levels
-  alone, at 3 sigma, would take the 6 uA reading at ss_cold to 6.22 % of
-  span, and with the input stage's own draws 3 sigma is 2.08 %, which
-  would take ss_cold to about 7.4 % (section 4.1).
-* Sign-off time (``signoff_time``): 75 minutes on eight cores against an
-  aim of 50, and 419 CPU-minutes of analysis against 250 (design notes,
+  alone, at 3 sigma, would take the 6 uA reading at ss_cold to 6.12 % of
+  span, and with the input stage's own draws 3 sigma is 1.80 %, which
+  would take ss_cold to about 7.2 % (section 4.1).
+* Sign-off time (``signoff_time``): 82 minutes on eight cores against an
+  aim of 50, and 480 CPU-minutes of analysis against 250 (design notes,
   section 3).
-* Model SNDR goal and input noise (stretch rows): 54.6 to 55.9 dB against
-  60 dB, and 5.9 to 7.0 nA against 3 nA. The first integrator's own
+* Model SNDR goal and input noise (stretch rows): 54.3 to 55.7 dB against
+  60 dB, and 5.8 to 7.0 nA against 3 nA. The first integrator's own
   devices set the noise.
 
 The model does not carry the input stage's distortion. Only the first
@@ -877,7 +882,7 @@ design and requires each to fail the named check.
    * - ``input_filter_bypass``
      - The input mirror's output devices left on mi instead of the filtered
        line
-     - ``model_sndr``
+     - ``model_sndr`` (50.4, 51.9 and 49.5 dB at tt, ss_cold and ff_hot)
    * - ``comparator_clamp_on_n``
      - The comparator's power-down clamp of in drawn on n, which conducts
        against xon across the supply in power-down

@@ -2313,7 +2313,7 @@ hold, in %, and the offset as mean and 3 sigma in % of span.
      - -72.0 / -70.1 / -72.6
      - 0.233 / 0.168
      - 0.362 / 0.484
-     - 0.14 +- 1.33 (0.5 pF)
+     - 0.14 +- 1.33 (sign-off run)
      - yes
    * - 5/1.25 um, 0.5 pF
      - not run
@@ -2365,6 +2365,14 @@ with the same draws, gave the input stage's output at 6 uA a sigma of
 3.04 % with 4/1 um and 1.99 % with 6/1.5 um, and the 6 uA reading a
 3 sigma of 2.71 and 1.80 % of span together with the DAC's levels, whose
 draws alone give 0.77 % (``conversion_mismatch`` in ``signoff/pending``).
+
+The sign-off run of ``.ci/run`` on the kept design read the offset as
+0.14 +- 1.33 % of span, the same as the run with 0.5 pF, and the
+conversion at 6 uA as 0.51, 5.35 and 4.90 % of span at tt, ss_cold and
+ff_hot (86, 98 and 77 ones of 256). The model read 88, 97 and 77 ones, so
+the agreement at tt is 0.98 % of span, inside the row's 1 % by 0.02 %,
+where both had read 87 before. Each moved by one output at tt, and what
+moved either was not run apart.
 
 3 Run time of each bench
 ========================
@@ -3025,6 +3033,68 @@ filter's fault, the model bench on the patched copy at the three corners.
 Its runs went two at a time (tt and ss_cold from the start, ff_hot after
 tt), and the ones at ss_cold and ff_hot took about 10 minutes of wall time
 each, so they set the tail of the sign-off whatever the number of cores.
+
+The sign-off run of ``.ci/run`` on the design with the start-up of section
+2.33 and the input mirror of section 2.34 (clean clone, empty HOME, eight
+cores, nothing else running) took 82 minutes: 3 minutes for the build,
+the tests and ``signoff/integrator1.toml``, 63 minutes for the
+modulator's rows and 17 minutes for its planted faults. Its runs printed
+the analysis times below, 480 CPU-minutes in all against the aim of 250,
+with the longest run, ``convert`` at tt and 6 uA, at 29.9 minutes against
+20. Every bench took 5 to 29 % longer than in the run before, also those
+whose circuit did not change (``decision`` 11 %, ``comparator_reset``
+5 % at tt); the machine's speed between the two runs was not measured.
+``bias_wake`` is new: 18 runs of 13 to 21 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Bench
+     - tt (s)
+     - ss_cold (s)
+     - ff_hot (s)
+     - share
+   * - convert (six runs)
+     - 2057, and 2003, 2063, 1904 at 1, 10, 19 uA
+     - 2055
+     - 1990
+     - 42 %
+   * - int1_step
+     - 1838
+     - 1844
+     - 1805
+     - 19 %
+   * - offset, 30 samples
+     - 4969 in all
+     - -
+     - -
+     - 17 %
+   * - startup
+     - 425
+     - 464
+     - 446
+     - 5 %
+   * - model, and the fault input_filter_bypass
+     - 298, 279
+     - 306, 310
+     - 285, 280
+     - 6 %
+   * - comparator_reset, decision, input_loop
+     - 78, 166, 183
+     - 311, 219, 190
+     - 91, 160, 173
+     - 5 %
+   * - bias_wake, six crossings a corner
+     - 91
+     - 116
+     - 99
+     - 1 %
+   * - the others
+     - under 160 each
+     - under 160 each
+     - under 160 each
+     - 5 %
 
 4 Crossings
 ===========
@@ -3738,11 +3808,13 @@ was not run apart. With the input mirror of section 2.34 as well, the
 sign-off run of ``.ci/run`` (model, first integrator extracted, other
 blocks schematic) read 54.94, 55.72 and 54.34 dB at tt, ss_cold and
 ff_hot (66.24, 67.25 and 64.62 dB without noise, 6.40, 5.82 and 6.96 nA
-of input noise). The row is met at ff_hot by 0.34 dB, about 0.5 dB above
+of input noise), and the agreement at 6 uA 0.98, -0.49 and 0.00 % of span
+(section 2.34). The row is met at ff_hot by 0.34 dB, about 0.5 dB above
 the 53.6 to 53.9 dB that the noise and the quantisation set and inside
 the record's spread, so it is met by this record and not by a margin of
-the design. It has left ``signoff/pending``, and the planted bypass of
-the input filter is run against it.
+the design. It has left ``signoff/pending``, and in the same run the
+planted bypass of the input filter read 50.38, 51.87 and 49.52 dB at tt,
+ss_cold and ff_hot, so the sign-off counts it caught by ``model_sndr``.
 
 8 Planted fault in the comparator's power-down
 ==============================================

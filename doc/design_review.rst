@@ -344,7 +344,7 @@ that it guards.
        withdrawn, and chgtol 1e-13 stopped its runs alike. ``int1_step``
        runs each state's step history once, and ``offset`` and ``startup``
        lost what their readings do not use. The last sign-off took
-       419 CPU-minutes, 26 minutes for its longest run and 75 minutes of
+       480 CPU-minutes, 30 minutes for its longest run and 82 minutes of
        ``.ci/run``, so the budget of 250 CPU-minutes, 20 minutes a run and
        50 minutes is still missed (design notes, sections 2.24 to 2.27,
        2.30 and 3).

@@ -95,15 +95,15 @@ The limits are the specification's, except in the rows marked "project".
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |-----|-------|----|---------|--------|------|-----|
-| int1_settling, DAC step of 2.5 times the reference (25 uA at tt, 21 at ss_cold, 30 at ff_hot), error after one phase | <= 0.25 % | 0.229 | 0.315 unmet | 0.162 | extracted | CI |
-| int1_leak, state lost a cycle (worse sign) | <= 0.5 % | 0.373 | 0.322 | 0.490 | extracted | CI |
+| int1_settling, DAC step of 2.5 times the reference (25 uA at tt, 21 at ss_cold, 30 at ff_hot), error after one phase | <= 0.25 % | 0.233 | 0.315 unmet | 0.168 | extracted | CI |
+| int1_leak, state lost a cycle (worse sign) | <= 0.5 % | 0.362 | 0.303 | 0.484 | extracted | CI |
 | int1_stability, overshoot | <= 10 % | 0 | 0 | 0 | extracted | CI |
-| int2_stability, overshoot | <= 10 % | 0.15 | 0 | 0.31 | schematic | CI |
+| int2_stability, overshoot | <= 10 % | 0.16 | 0 | 0.31 | schematic | CI |
 | input_stability, overshoot (0 and 19 uA) | <= 10 % | 2.85 | 1.83 | 5.31 | schematic | CI |
-| bias_startup, each consumer 1.5 us after release | <= 1 % | 0.049 | 0.209 | 0.028 | schematic | CI |
+| bias_startup, each consumer 1.5 us after release | <= 1 % | 0.049 | 0.210 | 0.029 | schematic | CI |
 | bias_wake, the same at -40, 27, 85 C and 3.0, 3.6 V, worst (project) | <= 1 % | 0.074 | 0.441 | 0.004 | schematic | CI |
 | ready_time | <= 2.4 us | 2.39308 | 2.39311 | 2.39307 | schematic | CI |
-| conversion at 6 uA | <= 6 % of span | 0.02 | 5.35 | 4.90 | schematic | CI |
+| conversion at 6 uA | <= 6 % of span | 0.51 | 5.35 | 4.90 | schematic | CI |
 | conversion_typical at 1, 10, 19 uA | <= 2 % of span | 0.41, 0.00, 0.08 | - | - | schematic | CI |
 | active_power at 1, 10, 19 uA | <= 3.2 mW | 2.15, 2.18, 2.19 | - | - | schematic | CI |
 | offset, 3 sigma of 30 samples | -2 to 2 % of span | 0.14 +- 1.33 | - | - | schematic | CI |
@@ -129,7 +129,7 @@ The limits are the specification's, except in the rows marked "project".
 | model_sndr, -6 dBFS, 16384 samples | >= 54 dB | 54.94 | 55.72 | 54.34 | model | CI |
 | model_sndr_goal (stretch) | >= 60 dB | 54.94 | 55.72 | 54.34 | model | CI |
 | input_noise, estimate from .noise (stretch) | <= 3 nA | 6.40 | 5.82 | 6.96 | model | CI |
-| agreement at 6 uA, model less transistors | -1 to 1 % of span | 0.00 | -0.49 | 0.00 | model | CI |
+| agreement at 6 uA, model less transistors | -1 to 1 % of span | 0.98 | -0.49 | 0.00 | model | CI |
 
 The first integrator's rows are judged on its extracted layout. Its
 dummies turn on after their switches open, at half the switch's width, and
