@@ -57,7 +57,7 @@ cw_iin iin  vss  50f                                     ; est. wire to the pad
 * Cascoded NMOS mirror, 12 uA units
 *------------------------------------------------------------------------------
 xnic   mi   vcn  mb   vss  sg13_hv_nmos w=40u l=0.5u   ; wide, its Vgs moves little over the span
-xnib1  mb   mi   ms1  vss  sg13_hv_nmos w=6u l=1.5u     ; area for the offset, which the pedestal sets; gates small for the filter
+xnib1  mb   mi   ms1  vss  sg13_hv_nmos w=6u l=1.5u     ; its area sets the offset on the pedestal; larger gates cost the filter linearity
 xrib1  ms1  vss  vss  rppd w=0.5u l=40u                  ; 21 k, 0.25 V at 12 uA
 xnib2  mb   mi   ms2  vss  sg13_hv_nmos w=6u l=1.5u
 xrib2  ms2  vss  vss  rppd w=0.5u l=40u

@@ -2278,9 +2278,10 @@ the mirror's own error of gain on the pedestal is the offset.
 
 The mirror's area is the lever, and two rows bound it. The outputs' gates
 sit behind the filter of section 7.5, so larger gates cost ``input_tone``
-its linearity, and they load mo, whose pole with the 200 kohm sets how
-long a kick from the summing node takes to die away: ``int1_step`` reads
-that tail as settling and as leak of the first integrator. The trials
+its linearity, and they load mo. ``int1_step``'s settling and leak of the
+first integrator moved with the capacitance on mo and came back when the
+filter's capacitor gave up what the gates added (the table below); the
+path by which mo reaches them was not traced. The trials
 are given in the following table, all devices of the mirror at the size
 named unless noted. The first row is the sign-off run of ``.ci/run`` on
 the design of section 2.33, the others ``signoff sim`` (schematic blocks,

@@ -75,9 +75,9 @@ simulates it extracted from its layout. The other blocks are simulated on
 their schematics with estimated wire loads. The table gives each row's
 figures, the view of the block that the row names, and the run that made
 them. "CI" is `signoff run signoff/modulator.toml` as `.ci/run` called it on
-a clean clone of the commit that set the reference's kick into vbn and
-the input stage's wake-up boost (design notes, sections 2.29 to 2.33
-and 3); "make" is the named make target outside CI on the
+a clean clone of the commit that enlarged the input mirror, after the
+reference's kick into vbn and the input stage's wake-up boost (design
+notes, sections 2.29 to 2.34 and 3); "make" is the named make target outside CI on the
 netlists that the row gives, on earlier commits whose input stage differs
 (design notes, sections 2.19 and 2.23). A dash is a corner at which the row
 is not judged. "schematic" in the View column means that the row's own
